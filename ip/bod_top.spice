@@ -1,5 +1,7 @@
-* bod_top
+* Brown-out detector and power-on reset
 .subckt bod_top vdd vss rst_n
-x1 vdd vss tap bod_divider
-x2 vdd vss tap tap rst_n bod_filter
-.ends
+Xdivider vdd vss tap bod_divider
+Xcore vdd vss tap good ready bod_core
+Xfilter vdd vss good ready filtered bod_filter
+Xoutput vdd vss filtered rst_n bod_output
+.ends bod_top
