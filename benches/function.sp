@@ -15,6 +15,7 @@ Vsrc src 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd})
 .include benches/sweep.ctl
 .control
 tran 2n 75u
+rusage time
 .endc
 .include benches/bounce.ctl
 .control

@@ -241,6 +241,24 @@ def analysis_seconds(log):
     raise MeasureError("the log has no analysis time")
 
 
+def figures_interrupt(folder):
+    folder = Path(folder)
+    levels = sweep_thresholds(read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt"))
+    table = read_table(folder / "tran.txt")
+    collapse = source_crossing(table, "src", 1.0, "fall")
+    if not released_before(table, collapse):
+        raise MeasureError("RST_N is not released before the interruption")
+    time, source, rst = column(table, "time"), column(table, "src"), column(table, "rst")
+    start = source_crossing(table, "src", 0.4, "rise", after=collapse)
+    stop = source_crossing(table, "src", levels["vth_rise_v"], "rise", after=collapse)
+    edges = reset_edges(table, "rise", after=stop - 1e-6)
+    if not edges:
+        raise MeasureError("RST_N is not released after the interruption")
+    figures = {"rst_peak_v": max(window(time, rst, start, stop)), "release_us": (edges[0] - stop) * 1e6}
+    figures.update(bounce_figures(folder))
+    return figures
+
+
 def trip_level(table):
     """Clean ramp level at the first assertion after the ramp starts."""
     ramp_start = source_crossing(table, "ramp", 1.099, "fall")
@@ -325,7 +343,7 @@ def figures_loop(folder):
 BENCHES = {
     "dc": figures_dc, "dips": figures_dips, "brownout": figures_brownout, "por": figures_por,
     "ripple": figures_ripple, "idd": figures_idd, "function": figures_function,
-    "startup": figures_startup, "loop": figures_loop,
+    "startup": figures_startup, "loop": figures_loop, "interrupt": figures_interrupt,
 }
 
 

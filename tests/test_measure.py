@@ -266,6 +266,47 @@ def test_por_without_cpu_report_fails(tmp_path):
         measure.figures_por(tmp_path)
 
 
+def interrupt_table(folder, bump):
+    """Released at 1.2 V, down at 5 us, off 1 us, back up in 10 us; RST_N as given."""
+    rows = []
+    for index in range(0, 4001):
+        time = index * 1e-8
+        if time < 5e-6:
+            source = 1.2
+        elif time < 5.1e-6:
+            source = 1.2 * (5.1e-6 - time) / 0.1e-6
+        elif time < 6.1e-6:
+            source = 0.0
+        else:
+            source = min(1.2, 1.2 * (time - 6.1e-6) / 10e-6)
+        if time < 5.3e-6 or time > 30e-6:
+            rst = source
+        elif bump and 10e-6 < time < 11e-6:
+            rst = 0.3
+        else:
+            rst = 0.02
+        rows.append((time, source, source, rst))
+    write_table(folder / "tran.txt", ["time", "src", "rail", "rst"], rows)
+
+
+def test_interrupt_hold_and_release(tmp_path):
+    sweep_files(tmp_path, 1.020, 1.060)
+    write_bounce(tmp_path)
+    interrupt_table(tmp_path, bump=False)
+    figures = measure.figures_interrupt(tmp_path)
+    print("interrupt figures", figures)
+    assert figures["rst_peak_v"] == pytest.approx(0.02)
+    # Back past 1.06 V at 6.1 + 8.833 us, released at 30 us
+    assert figures["release_us"] == pytest.approx(30 - 14.933, abs=0.02)
+
+
+def test_interrupt_catches_a_release_at_low_rail(tmp_path):
+    sweep_files(tmp_path, 1.020, 1.060)
+    write_bounce(tmp_path)
+    interrupt_table(tmp_path, bump=True)
+    assert measure.figures_interrupt(tmp_path)["rst_peak_v"] == pytest.approx(0.3)
+
+
 def test_startup_error_known_answer(tmp_path):
     write_bounce(tmp_path)
     rows = []

@@ -1,0 +1,40 @@
+* Bandgap rail sweep
+.include ip/bod_bandgap.spice
+.param vtop=1.32 vbot=0.4 tdown=900u
+Vdd vdd 0 pwl(0 0 10u {vtop} 40u {vtop} {40u+tdown} {vbot})
+Xbg vdd 0 vref ibias ready bod_bandgap
+Vset setpoint 0 {vdd}
+
+* load ibias with a comparator-like diode
+Vib ibias ibn 0
+XMB ibn ibn 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+option gear reltol=1e-4
+save v(setpoint) v(vdd) v(vref) v(xbg.gate) i(vdd) i(vib)
+
+* settle, then ramp the rail down slowly
+echo "bg_dc: ramping the rail down"
+tran 0.5u 940u
+
+* measure at the corner's rail
+let vset = v(setpoint)[0]
+meas tran tvdd when v(vdd)=$&vset fall=1
+meas tran vref_v find v(vref) when v(vdd)=$&vset fall=1
+meas tran vref095 find v(vref) when v(vdd)=0.95 fall=1
+meas tran vgate085 find v(xbg.gate) when v(vdd)=0.85 fall=1
+meas tran t085 when v(vdd)=0.85 fall=1
+meas tran idd find i(vdd) when v(vdd)=$&vset fall=1
+meas tran vref_max max v(vref) from=tvdd to=t085
+let sag095_mv = (vref095 - vref_v)*1e3
+let rise_mv = (vref_max - vref_v)*1e3
+let vsg085_v = 0.85 - vgate085
+let idd_na = -idd*1e9
+echo "vref_v = $&vref_v"
+echo "sag095_mv = $&sag095_mv"
+echo "rise_mv = $&rise_mv"
+echo "vsg085_v = $&vsg085_v"
+echo "idd_na = $&idd_na"
+.endc
+.end

@@ -1,0 +1,30 @@
+* Short power interruption, then a ramp back up in 10 us
+.include ip/bod_top.spice
+.include benches/supply_path.inc
+.include benches/inverter_bank.inc
+.include benches/monitor.inc
+.param toff=1u
+.csparam sweep_top=1.25
+.csparam sweep_bottom=0.5
+.csparam off_time={toff}
+.csparam quiet_from=1u
+.csparam quiet_to=4.5u
+.save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
+
+* Released at 1.2 V, down to 0 V in 100 ns at 5 us, off for toff, back in 10 us
+Vsrc src 0 PWL(0 1.2 5u 1.2 5.1u 0 {5.1u+toff} 0 {15.1u+toff} 1.2)
+
+.include benches/sweep.ctl
+.control
+let stop = off_time + 36u
+tran 2n $&stop
+.endc
+.include benches/bounce.ctl
+.control
+linearize v(src) v(vmon) v(rst_n)
+let src = v(src)
+let rail = v(vmon)
+let rst = v(rst_n)
+wrdata tran.txt src rail rst
+.endc
+.end

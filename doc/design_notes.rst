@@ -1,0 +1,126 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures
+are from schematic simulations at the corner named.
+
+Reference
+---------
+
+Stuck at high current
+   The reference settled with the mirror gate at 0.17 V and node b at 1.10 V. The amplifier's load
+   could carry only half the tail at a large source-gate voltage, so the input pair left saturation.
+   The load is now sized for the whole tail.
+
+Relaxation oscillation
+   The loop oscillated with a period of 11.5 us and 9 degrees of phase margin, because its
+   crossover at 475 kHz sat above poles at 0.3 to 1 MHz (node b with the amplifier's input gate,
+   and the amplifier's load node). A 4.5 pF cap_cmim from the gate line to the rail and a smaller
+   amplifier load give 55 to 71 degrees.
+
+Start-up overshoot
+   The first kick device (W 0.5 um, L 1 um) pulled the gate line to 0.07 V and vref overshot to
+   1.12 V. The kick is now W 0.15 um, L 4 um. Returning the kick to vref or to node a instead made
+   start-up take 22 us and was dropped.
+
+Temperature drift
+   vref drifted by 25 mV over 0 to 70 C with R2/R1 of 13.5, which is too PTAT. R1 is now 292 um
+   and R3 1758 um (R2/R1 near 9.6), which gives 1.1 mV at tt.
+
+Ready rising at half a volt
+   The first ready sensed the bipolars against a pull-up gated by vref. In the rail's DC sweep at
+   tt, ready rose at 0.51 V, where vref (0.27 V) sat below the tap, so RST_N rose with the rail
+   between 0.53 V and 0.63 V. The pull-up of ready's sense node is now a copy of the core current
+   (7.5 nA), which a starved core cannot outrun, and ready rises near 0.67 V at tt.
+
+Start-up lost with the new sense
+   With only the mirror copy as pull-up, a core that carries no current also has no pull-up, so the
+   kick never fired and the reference stayed off in a transient ramp (the DC sweep hid it, because
+   the operating point was found by source stepping). Start-up and ready now have separate sense
+   nodes: start-up keeps the pull-up gated by vref, ready uses the mirror copy.
+
+Self-heating stalls the solver
+   At ff_hot the operating point failed with "temperature limiting function received NaN" in the
+   npn13G2's thermal network. The bipolars carry nanoamperes, so every npn13G2 instance has
+   ``selft=0``.
+
+vref rises as the rail falls at ss_cold (open)
+   At ss_cold vref peaks 21 mV above its settled value near a 0.85 V rail (``bg_dc`` bench,
+   ``rise_mv``). The cause is not found yet. It is listed in ``signoff/pending``.
+
+Ready's delay at ss_cold (open)
+   After start-up, vref rings and the sense node resets the delay capacitor again, so ready rose
+   34.5 us into a 10 us ramp at ss_cold in the first cut. The delay capacitor was cut from 180 fF
+   to 74 fF. The corners are not closed yet.
+
+Comparator
+----------
+
+Slow first cut
+   The first comparator (load units W 1 um, L 4 um, second-stage PMOS W 10 um) took 4.5 us,
+   because about 0.9 pF sat on the regenerating nodes. Units of W 0.4 um, L 2 um, smaller
+   second-stage PMOS and a larger tail give 0.6 us.
+
+Tail current too high
+   The tail copied 157 nA instead of 100 nA. In weak inversion the diode's drain sat at 0.17 V and
+   the tail's at 0.45 V, so drain-induced barrier lowering raised the copy. The bias devices are now
+   L = 10 um with a ratio of 3.2.
+
+Too little hysteresis
+   alpha = 1.4 gave only 17 mV at the input, because the loads sit in moderate inversion. The loads
+   are now 8 against 5 units (alpha 1.6) for 25 mV.
+
+Slow falling output edge
+   The second stage's pull-up PMOS fought the NMOS mirror while its gate discharged. Doubling the
+   pull-up PMOS fixed it at no static current.
+
+Offset
+   Load units of 0.6 um2 gave 1.9 mV sigma on the falling trip. Units of 0.8 um2 and a 160 nA tail
+   give 1.64 mV (20 samples at tt), still above the 1.5 mV allowance.
+
+Divider
+-------
+
+Time constant
+   Units of 75 um gave 6.6 MOhm and a 0.63 us tap time constant. Units of 68 um and a 10.5 um
+   cap_cmim give 0.49 us at tt.
+
+Filter and output
+-----------------
+
+Schmitt levels for the dip train
+   With levels at 1/3 and 2/3 of the rail, the comparator's glitches under the dip train (low for up
+   to 60 % of each 500 ns) pulled the filter node to about 0.33 of the rail, which would trip. The
+   lower level is now 0.26 of the rail (feedback PMOS 6 um wide).
+
+Low-rail latch
+   A lock-out latch (a PMOS gated by rst_n with a diode drop) released at 0.24 V at ff_hot and
+   0.91 V at ss_cold, because charge left on rst_n after a collapse kept its pull-up off. It was
+   dropped.
+
+Short NMOS at a low rail
+   NMOS at L = 0.13 um has a high threshold in this kit (halo), so nothing conducted at a 0.3 to
+   0.4 V rail at ss and 0 C and the interruption case failed at 0.32 V. The devices that must
+   conduct there use L = 0.5 um.
+
+Leakage of long NMOS
+   NMOS at L = 0.5 um leaks about seven times more per um than at 0.13 um at ff and 70 C (70 nA in
+   total). The long devices are stacked, which gives 18 nA.
+
+Leftover charge after an interruption
+   A direct clear of the filter capacitor on ready low, and a PMOS draining it into the collapsing
+   rail, cut the leftover charge from 0.46 V to 0.18 V at tt but changed no result. Both were
+   removed. Holding the filter's output low while ready is low fixes the case instead.
+
+Benches
+-------
+
+Solver time
+   The first whole-monitor transient ran at about 290 s per simulated microsecond, almost all of it
+   in the sparse matrix factorisation of about 2000 equations. KLU (``options = "klu"`` in the
+   sign-off configuration) brings it to about 18 s per microsecond at tt. The bank and its supply
+   path keep the time step near 0.3 ns throughout, so the cost scales with the simulated time.
+
+Measures on a lost vector
+   A vector made before a new ``tran`` is lost, so later ``meas`` lines failed. Values that must
+   survive an analysis are kept in a string variable or written to a file.

@@ -1,0 +1,98 @@
+* Brown-out bandgap reference
+
+.include bod_npn_arrays.spice
+
+.subckt bod_bandgap_amp vdd vss inp inn out nbias
+
+* input pair
+XM1 load inp tail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 out inn tail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* load mirror
+* Size each load for the whole tail at the mirror's gate voltage, to avoid a stuck state in which the pair leaves saturation at high current
+XM3 load load vdd vdd sg13_lv_pmos w=1.75u l=5u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM4 out load vdd vdd sg13_lv_pmos w=1.75u l=5u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+
+* tail, seven times the bias diode
+XM5 tail nbias vss vss sg13_lv_nmos w=7u l=10u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+
+.ends bod_bandgap_amp
+
+.subckt bod_bandgap_core vdd vss gate a b vref ibias ready nbias
+
+* mirror, 50 nA units, Vsg near 0.5 V at 0.85 V, ss and 0 C
+XMA1 a gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA2 a gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA3 a gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1 b gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB2 b gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB3 b gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR1 vref gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2 vref gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR3 vref gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMI1 ibias gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN1 nbias gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCW1 gate vss cparasitic c=50f
+
+* compensate the loop
+* Tie the capacitor to the rail, so the gate line follows rail steps and the mirror current holds
+XCC gate vdd cap_cmim w=55u l=55u
+
+* amplifier tail bias
+XMN2 nbias nbias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bipolar branches
+XQA a a vss vss bod_npn16
+XR2A a vss vss rhigh w=0.5u l=2817u
+XR1 b c vss rhigh w=0.5u l=292u
+XQB c c vss vss bod_npn128
+XR2B b vss vss rhigh w=0.5u l=2817u
+
+* output
+XR3 vref vss vss rhigh w=0.5u l=1758u
+XCW2 vref vss cparasitic c=20f
+XCW3 ibias vss cparasitic c=20f
+
+* start the core
+* Sense the bipolar current against a pull-up that only a low vref turns on, and kick the gate line while it is missing
+XQS1 start a vss vss npn13G2 Nx=1 selft=0
+XQS2 start a vss vss npn13G2 Nx=1 selft=0
+XQS3 start a vss vss npn13G2 Nx=1 selft=0
+XQS4 start a vss vss npn13G2 Nx=1 selft=0
+XMP4 up1 vref vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP5 start vref up1 vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Keep the kick weak to limit the overshoot of the mirror current
+XMS gate start vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* check the core current for ready
+* Four units at branch A's density must outrun a 7.5 nA copy of the core current, which a starved core fails
+XQR1 sense a vss vss npn13G2 Nx=1 selft=0
+XQR2 sense a vss vss npn13G2 Nx=1 selft=0
+XQR3 sense a vss vss npn13G2 Nx=1 selft=0
+XQR4 sense a vss vss npn13G2 Nx=1 selft=0
+XMP1 sense gate vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Add half again as much pull-up while ready is low, for hysteresis on the rail
+XMP2 hyst gate vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMP3 sense ready hyst vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* delay ready, about 10 nA into 80 fF for near 5 us
+XMD1 delay gate vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD delay vss cap_cmim w=7u l=7u
+XMD2 delay sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Discharge the delay capacitor through a PMOS gated by the rail, so it empties even while the rail is down
+XMD3 vss vdd delay delay sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* buffer ready
+* Weak NMOS in the first inverter raises its threshold above half the rail
+XMD4 readyn delay vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD5 readyn delay vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD6 ready readyn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD7 ready readyn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCW4 ready vss cparasitic c=10f
+
+.ends bod_bandgap_core
+
+.subckt bod_bandgap vdd vss vref ibias ready
+Xamp vdd vss b a gate nbias bod_bandgap_amp
+Xcore vdd vss gate a b vref ibias ready nbias bod_bandgap_core
+.ends bod_bandgap
