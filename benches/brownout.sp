@@ -3,13 +3,13 @@
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
-.csparam sweep_top=1.25
-.csparam sweep_bottom=0.5
+.include benches/rail.inc
+.param sweep_top=1.25 sweep_bottom=0.5
 .csparam quiet_from=1u
 .csparam quiet_to=4.5u
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
-Vsrc src 0 PWL(0 1.15 5u 1.15 6u 0.95 16u 0.95)
+Vsrc src_pwl 0 PWL(0 1.15 5u 1.15 6u 0.95 16u 0.95)
 
 .include benches/sweep.ctl
 .control

@@ -3,14 +3,14 @@
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
-.csparam sweep_top=1.25
-.csparam sweep_bottom=0.5
+.include benches/rail.inc
+.param sweep_top=1.25 sweep_bottom=0.5
 .csparam quiet_from=30u
 .csparam quiet_to=34.5u
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
 * Up in 10 us, hold, down to 0.90 V for 10 us, back up
-Vsrc src 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd})
+Vsrc src_pwl 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd})
 
 .include benches/sweep.ctl
 .control

@@ -3,16 +3,16 @@
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
+.include benches/rail.inc
 .param toff=1u
-.csparam sweep_top=1.25
-.csparam sweep_bottom=0.5
+.param sweep_top=1.25 sweep_bottom=0.5
 .csparam off_time={toff}
 .csparam quiet_from=1u
 .csparam quiet_to=4.5u
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
 * Released at 1.2 V, down to 0 V in 100 ns at 5 us, off for toff, back in 10 us
-Vsrc src 0 PWL(0 1.2 5u 1.2 5.1u 0 {5.1u+toff} 0 {15.1u+toff} 1.2)
+Vsrc src_pwl 0 PWL(0 1.2 5u 1.2 5.1u 0 {5.1u+toff} 0 {15.1u+toff} 1.2)
 
 .include benches/sweep.ctl
 .control

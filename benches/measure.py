@@ -118,6 +118,19 @@ def sweep_level(table, signal, direction):
     return max(found)
 
 
+def read_sweep(folder):
+    """Falling and rising halves of the rail sweep: up, down and up again."""
+    table = read_table(Path(folder) / "dc_sweep.txt")
+    sweep = column(table, "v-sweep")
+    if max(sweep) < 3.0 - 1e-6 or min(sweep) > 1e-6:
+        raise MeasureError("the rail sweep does not run from 0 to 3")
+    halves = []
+    for start, stop in ((1.0, 2.0 - 1e-9), (2.0, 3.0 + 1e-9)):
+        picked = [index for index, value in enumerate(sweep) if start - 1e-9 <= value <= stop]
+        halves.append({name: [values[index] for index in picked] for name, values in table.items()})
+    return halves
+
+
 def sweep_thresholds(down, up):
     """Falling and rising thresholds of RST_N and levels of ready, in volts of rail."""
     return {
@@ -172,7 +185,7 @@ def source_crossing(table, name, level, direction, after=0.0):
 
 def figures_dc(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt"))
+    levels = sweep_thresholds(*read_sweep(folder))
     levels["hyst_mv"] = (levels["vth_rise_v"] - levels["vth_fall_v"]) * 1e3
     return levels
 
@@ -190,7 +203,7 @@ def figures_dips(folder):
 
 def figures_brownout(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt"))
+    levels = sweep_thresholds(*read_sweep(folder))
     table = read_table(folder / "tran.txt")
     ramp_start = source_crossing(table, "src", 1.149, "fall")
     if not released_before(table, ramp_start):
@@ -214,7 +227,7 @@ def hold_peak(table, rise_level, floor=0.4):
 
 def figures_por(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt"))
+    levels = sweep_thresholds(*read_sweep(folder))
     table = read_table(folder / "tran.txt")
     peak, crossing = hold_peak(table, levels["vth_rise_v"])
     edges = reset_edges(table, "rise", after=source_crossing(table, "src", 0.4, "rise"))
@@ -243,7 +256,7 @@ def analysis_seconds(log):
 
 def figures_interrupt(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt"))
+    levels = sweep_thresholds(*read_sweep(folder))
     table = read_table(folder / "tran.txt")
     collapse = source_crossing(table, "src", 1.0, "fall")
     if not released_before(table, collapse):
@@ -294,7 +307,7 @@ def figures_idd(folder):
 
 def figures_function(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt"))
+    levels = sweep_thresholds(*read_sweep(folder))
     table = read_table(folder / "tran.txt")
     peak, power_up = hold_peak(table, levels["vth_rise_v"])
     drop = source_crossing(table, "src", levels["vth_fall_v"], "fall", after=power_up)

@@ -3,15 +3,15 @@
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
+.include benches/rail.inc
 .param tramp=10u
-.csparam sweep_top=1.25
-.csparam sweep_bottom=0.5
+.param sweep_top=1.25 sweep_bottom=0.5
 .csparam ramp_time={tramp}
 .csparam quiet_from={tramp+20u}
 .csparam quiet_to={tramp+25u}
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
-Vsrc src 0 PWL(0 0 {tramp} 1.2)
+Vsrc src_pwl 0 PWL(0 0 {tramp} 1.2)
 
 .include benches/sweep.ctl
 .control

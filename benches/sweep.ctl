@@ -1,17 +1,13 @@
 * Rail sweep for the thresholds
 .control
-dc Vsrc $&sweep_top $&sweep_bottom -0.5m
+* Sweep up, down and up again in one continuous DC sweep, so each point starts from the last
+alter Venable dc = 1
+dc Vsweep 0 3 0.5m
 let rail = v(vmon)
 let rst = v(rst_n)
 let ready = v(xdut.ready)
 let vref = v(xdut.xcore.vref)
 let tap = v(xdut.tap)
-wrdata dc_down.txt rail rst ready vref tap
-dc Vsrc $&sweep_bottom $&sweep_top 0.5m
-let rail = v(vmon)
-let rst = v(rst_n)
-let ready = v(xdut.ready)
-let vref = v(xdut.xcore.vref)
-let tap = v(xdut.tap)
-wrdata dc_up.txt rail rst ready vref tap
+wrdata dc_sweep.txt rail rst ready vref tap
+alter Venable dc = 0
 .endc

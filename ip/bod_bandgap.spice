@@ -54,31 +54,40 @@ XCW2 vref vss cparasitic c=20f
 XCW3 ibias vss cparasitic c=20f
 
 * start the core
-* Sense the bipolar current against a pull-up that only a low vref turns on, and kick the gate line while it is missing
-XQS1 start a vss vss npn13G2 Nx=1 selft=0
-XQS2 start a vss vss npn13G2 Nx=1 selft=0
-XQS3 start a vss vss npn13G2 Nx=1 selft=0
-XQS4 start a vss vss npn13G2 Nx=1 selft=0
-XMP4 up1 vref vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP5 start vref up1 vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Pull start low only while vref is up and the bipolars conduct, so a dead or resistor-only core gets kicked
+* The pull-up is gated by vref, so it is weak once the reference is up
+XMPS start vref vdd vdd sg13_lv_pmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNS start vref conduct vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQS1 conduct a vss vss npn13G2 Nx=1 selft=0
+XQS2 conduct a vss vss npn13G2 Nx=1 selft=0
+XQS3 conduct a vss vss npn13G2 Nx=1 selft=0
+XQS4 conduct a vss vss npn13G2 Nx=1 selft=0
 * Keep the kick weak to limit the overshoot of the mirror current
 XMS gate start vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* check the core current for ready
-* Four units at branch A's density must outrun a 7.5 nA copy of the core current, which a starved core fails
-XQR1 sense a vss vss npn13G2 Nx=1 selft=0
-XQR2 sense a vss vss npn13G2 Nx=1 selft=0
-XQR3 sense a vss vss npn13G2 Nx=1 selft=0
-XQR4 sense a vss vss npn13G2 Nx=1 selft=0
-XMP1 sense gate vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* Add half again as much pull-up while ready is low, for hysteresis on the rail
-XMP2 hyst gate vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP3 sense ready hyst vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* check the headroom for ready
+* A replica branch of 12.5 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
+XMH rep_top gate vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRH1 rep_top rep_mid vss rhigh w=0.5u l=5400u
+* Add 40 mV of headroom while ready is low, for hysteresis on the rail
+XRH2 rep_mid rep vss rhigh w=0.5u l=1080u
+XMHS rep_mid readyn rep vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XQH1 rep rep vss vss npn13G2 Nx=1 selft=0
+XQH2 rep rep vss vss npn13G2 Nx=1 selft=0
+XQH3 rep rep vss vss npn13G2 Nx=1 selft=0
+* Four units copy four thirds of the replica against a pull-up equal to it, so sense goes high once the replica loses a quarter
+XQR1 sense rep vss vss npn13G2 Nx=1 selft=0
+XQR2 sense rep vss vss npn13G2 Nx=1 selft=0
+XQR3 sense rep vss vss npn13G2 Nx=1 selft=0
+XQR4 sense rep vss vss npn13G2 Nx=1 selft=0
+XMP1 sense gate vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * delay ready, about 10 nA into 80 fF for near 5 us
 XMD1 delay gate vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCD delay vss cap_cmim w=7u l=7u
-XMD2 delay sense vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2 delay sense vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Hold ready low while start-up is active
+XMD8 delay start vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Discharge the delay capacitor through a PMOS gated by the rail, so it empties even while the rail is down
 XMD3 vss vdd delay delay sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -18,23 +18,24 @@ def write_bounce(folder, high=1.25, low=1.17, peak=0.03):
     (folder / "bounce.txt").write_text(f"vmon_high {high}\nvmon_low {low}\nbank_peak_a {peak}\n")
 
 
-def step_down(level_fall, level_rise, top=1.25, bottom=0.5, step=0.001):
-    """Down and up sweeps of a monitor whose reset switches at the given rails."""
+def sweep_rows(level_fall, level_rise, top=1.25, bottom=0.5, step=0.001):
+    """Up, down and up sweeps of a monitor whose reset switches at the given rails."""
     count = int(round((top - bottom) / step))
-    down, up = [], []
-    for index in range(count + 1):
-        rail = top - index * step
-        down.append((index, rail, rail if rail > level_fall else 0.0, rail if rail > 0.78 else 0.0))
-    for index in range(count + 1):
-        rail = bottom + index * step
-        up.append((index, rail, rail if rail > level_rise else 0.0, rail if rail > 0.83 else 0.0))
-    return down, up
+    rows = []
+    for leg in range(3):
+        for index in range(count + (1 if leg == 2 else 0)):
+            share = index / count
+            rising = leg != 1
+            rail = bottom + (top - bottom) * (share if rising else 1 - share)
+            level = level_rise if rising else level_fall
+            ready_level = 0.83 if rising else 0.78
+            rows.append((leg + share, rail, rail if rail > level else 0.0,
+                         rail if rail > ready_level else 0.0))
+    return rows
 
 
 def sweep_files(folder, level_fall, level_rise):
-    down, up = step_down(level_fall, level_rise)
-    write_table(folder / "dc_down.txt", ["v-sweep", "rail", "rst", "ready"], down)
-    write_table(folder / "dc_up.txt", ["v-sweep", "rail", "rst", "ready"], up)
+    write_table(folder / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready"], sweep_rows(level_fall, level_rise))
 
 
 # Primitives
@@ -108,6 +109,13 @@ def test_dc_keeps_the_crossing_nearest_the_top_in_both_orders():
     rail_up = list(reversed(rail))
     later_high = {"rail": rail_up, "rst": [0.0, 0.8, 0.0, 0.0, 0.0, 1.2]}
     assert measure.sweep_level(later_high, "rst", "rise") == pytest.approx(1.15, abs=0.01)
+
+
+def test_dc_sweep_that_stops_short_fails(tmp_path):
+    rows = [row for row in sweep_rows(1.02, 1.06) if row[0] < 2.5]
+    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_dc(tmp_path)
 
 
 def test_dc_without_a_fall_fails(tmp_path):
