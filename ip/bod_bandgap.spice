@@ -63,14 +63,15 @@ XQS2 conduct a vss vss npn13G2 Nx=1 selft=0
 XQS3 conduct a vss vss npn13G2 Nx=1 selft=0
 XQS4 conduct a vss vss npn13G2 Nx=1 selft=0
 * Keep the kick weak to limit the overshoot of the mirror current
-XMS gate start vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS gate start vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * check the headroom for ready
-* A replica branch of 12.5 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
-XMH rep_top gate vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRH1 rep_top rep_mid vss rhigh w=0.5u l=5400u
+* A replica branch of 50 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
+* The current is high enough to charge the resistor's own capacitance in about a microsecond
+XMH rep_top gate vdd vdd sg13_lv_pmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRH1 rep_top rep_mid vss rhigh w=0.5u l=1350u
 * Add 40 mV of headroom while ready is low, for hysteresis on the rail
-XRH2 rep_mid rep vss rhigh w=0.5u l=1080u
+XRH2 rep_mid rep vss rhigh w=0.5u l=270u
 XMHS rep_mid readyn rep vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XQH1 rep rep vss vss npn13G2 Nx=1 selft=0
 XQH2 rep rep vss vss npn13G2 Nx=1 selft=0
@@ -80,14 +81,14 @@ XQR1 sense rep vss vss npn13G2 Nx=1 selft=0
 XQR2 sense rep vss vss npn13G2 Nx=1 selft=0
 XQR3 sense rep vss vss npn13G2 Nx=1 selft=0
 XQR4 sense rep vss vss npn13G2 Nx=1 selft=0
-XMP1 sense gate vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 sense gate vdd vdd sg13_lv_pmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * delay ready, about 10 nA into 80 fF for near 5 us
 XMD1 delay gate vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCD delay vss cap_cmim w=7u l=7u
-XMD2 delay sense vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD2 delay sense vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Hold ready low while start-up is active
-XMD8 delay start vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMD8 delay start vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Discharge the delay capacitor through a PMOS gated by the rail, so it empties even while the rail is down
 XMD3 vss vdd delay delay sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
