@@ -13,6 +13,8 @@ Vsrc src_pwl 0 PWL(0 1.15 5u 1.15 6u 0.95 16u 0.95)
 
 .include benches/sweep.ctl
 .control
+* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
+option reltol=2e-3
 tran 2n 16u
 .endc
 .include benches/bounce.ctl

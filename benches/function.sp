@@ -14,6 +14,8 @@ Vsrc src_pwl 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd}
 
 .include benches/sweep.ctl
 .control
+* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
+option reltol=2e-3
 tran 2n 75u
 rusage time
 .endc

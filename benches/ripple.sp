@@ -13,6 +13,10 @@ Vramp ramp 0 PWL(0 1.10 3u 1.10 53u 0.95 56u 0.95)
 Vripple src ramp SIN(0 {ripple_amplitude} 10MEG)
 
 .control
+* Stop each run soon after reset asserts, because only the trip level is measured
+* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
+option reltol=2e-3
+stop when v(rst_n) < 0.3
 tran 2n 56u
 .endc
 .include benches/bounce.ctl
@@ -24,8 +28,10 @@ let rst = v(rst_n)
 wrdata clean.txt ramp rail rst
 
 * Repeat with 100 mV peak to peak
+delete all
 alterparam ripple_amplitude=0.05
 reset
+stop when v(rst_n) < 0.3
 tran 2n 56u
 linearize v(ramp) v(vmon) v(rst_n)
 let ramp = v(ramp)

@@ -5,14 +5,16 @@
 .include benches/monitor.inc
 .param tramp=10u
 .csparam ramp_time={tramp}
-.csparam quiet_from={tramp+15u}
-.csparam quiet_to={tramp+20u}
+.csparam quiet_from={tramp+5u}
+.csparam quiet_to={tramp+10u}
 .save v(src) v(vmon) v(xdut.xcore.vref) i(Vbank_sense)
 
 Vsrc src 0 PWL(0 0 {tramp} {vdd})
 
 .control
-let stop = ramp_time + 20u
+let stop = ramp_time + 10u
+* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
+option reltol=2e-3
 tran 2n $&stop
 .endc
 .include benches/bounce.ctl

@@ -63,7 +63,7 @@ XQS2 conduct a vss vss npn13G2 Nx=1 selft=0
 XQS3 conduct a vss vss npn13G2 Nx=1 selft=0
 XQS4 conduct a vss vss npn13G2 Nx=1 selft=0
 * Keep the kick weak to limit the overshoot of the mirror current
-XMS gate start vss vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS gate start vss vss sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * check the headroom for ready
 * A replica branch of 50 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
@@ -83,8 +83,8 @@ XQR3 sense rep vss vss npn13G2 Nx=1 selft=0
 XQR4 sense rep vss vss npn13G2 Nx=1 selft=0
 XMP1 sense gate vdd vdd sg13_lv_pmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* delay ready, about 10 nA into 80 fF for near 5 us
-XMD1 delay gate vdd vdd sg13_lv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* delay ready, about 17 nA into 74 fF and the gates for near 5 us
+XMD1 delay gate vdd vdd sg13_lv_pmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCD delay vss cap_cmim w=7u l=7u
 XMD2 delay sense vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Hold ready low while start-up is active
