@@ -4,17 +4,15 @@
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
 .include benches/rail.inc
-.param sweep_top=1.25 sweep_bottom=0.5
+.param sweep_top={vdd} sweep_bottom=0.4
 .csparam quiet_from=1u
 .csparam quiet_to=4.5u
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
-Vsrc src_pwl 0 PWL(0 1.15 5u 1.15 6u 0.95 16u 0.95)
+Vsrc src_pwl 0 DC 0 PWL(0 1.15 5u 1.15 6u 0.95 16u 0.95)
 
-.include benches/sweep.ctl
+.include benches/dc_sweep.ctl
 .control
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 tran 2n 16u
 .endc
 .include benches/bounce.ctl

@@ -9,5 +9,5 @@
 Vsrc src_pwl 0 0
 Vtie src vmon 0
 
-.include benches/sweep.ctl
+.include benches/dc_sweep.ctl
 .end

@@ -11,8 +11,6 @@
 Vsrc src 0 PULSE(1.15 0.90 5u 10n 10n 40n 500n 100)
 
 .control
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 tran 2n 56u
 .endc
 .include benches/bounce.ctl

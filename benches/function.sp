@@ -4,18 +4,16 @@
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
 .include benches/rail.inc
-.param sweep_top=1.25 sweep_bottom=0.5
+.param sweep_top={vdd} sweep_bottom=0.4
 .csparam quiet_from=30u
 .csparam quiet_to=34.5u
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
 * Up in 10 us, hold, down to 0.90 V for 10 us, back up
-Vsrc src_pwl 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd})
+Vsrc src_pwl 0 DC 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd})
 
-.include benches/sweep.ctl
+.include benches/dc_sweep.ctl
 .control
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 tran 2n 75u
 rusage time
 .endc

@@ -10,8 +10,6 @@
 Vsrc src 0 {vdd}
 
 .control
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 tran 2n 14u
 meas tran idd_avg avg i(Vmon_sense) from=4u to=14u
 meas tran rst_low min v(rst_n) from=4u to=14u

@@ -55,6 +55,15 @@ def read_scalars(path):
     return scalars
 
 
+def required_scalars(path, names):
+    """Scalars of a file, which must hold every one of names."""
+    scalars = read_scalars(path)
+    for name in names:
+        if name not in scalars:
+            raise MeasureError(f"{Path(path).name} lacks {name}")
+    return scalars
+
+
 def column(table, name):
     if name not in table:
         raise MeasureError(f"vector {name} was not written")
@@ -119,8 +128,15 @@ def sweep_level(table, signal, direction):
 
 
 def read_sweep(folder):
-    """Falling and rising halves of the rail sweep: up, down and up again."""
-    table = read_table(Path(folder) / "dc_sweep.txt")
+    """Falling and rising halves of the rail sweeps.
+
+    The dc bench writes one continuous sweep (up, down and up again) to dc_sweep.txt; the
+    transient benches write an up sweep and a down sweep to dc_up.txt and dc_down.txt.
+    """
+    folder = Path(folder)
+    if not (folder / "dc_sweep.txt").is_file():
+        return read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt")
+    table = read_table(folder / "dc_sweep.txt")
     sweep = column(table, "v-sweep")
     if max(sweep) < 3.0 - 1e-6 or min(sweep) > 1e-6:
         raise MeasureError("the rail sweep does not run from 0 to 3")
@@ -148,10 +164,7 @@ BOUNCE_FLOOR_MV = 50.0
 
 
 def bounce_figures(folder):
-    scalars = read_scalars(Path(folder) / "bounce.txt")
-    for name in ("vmon_high", "vmon_low", "bank_peak_a"):
-        if name not in scalars:
-            raise MeasureError(f"bounce.txt lacks {name}")
+    scalars = required_scalars(Path(folder) / "bounce.txt", ("vmon_high", "vmon_low", "bank_peak_a"))
     return {
         "bounce_mv": (scalars["vmon_high"] - scalars["vmon_low"]) * 1e3,
         "bank_peak_ma": scalars["bank_peak_a"] * 1e3,
@@ -294,10 +307,7 @@ def figures_ripple(folder):
 
 def figures_idd(folder):
     folder = Path(folder)
-    scalars = read_scalars(folder / "idd.txt")
-    for name in ("idd_a", "rst_low_v", "rail_low_v"):
-        if name not in scalars:
-            raise MeasureError(f"idd.txt lacks {name}")
+    scalars = required_scalars(folder / "idd.txt", ("idd_a", "rst_low_v", "rail_low_v"))
     if scalars["rst_low_v"] < RELEASED_SHARE * scalars["rail_low_v"]:
         raise MeasureError("RST_N is not released while the current is averaged")
     figures = {"idd_ua": scalars["idd_a"] * 1e6}
@@ -334,9 +344,7 @@ def figures_function(folder):
 def figures_startup(folder):
     folder = Path(folder)
     table = read_table(folder / "tran.txt")
-    ramp_time = read_scalars(folder / "ramp.txt").get("ramp_time_s")
-    if ramp_time is None:
-        raise MeasureError("ramp.txt lacks ramp_time_s")
+    ramp_time = required_scalars(folder / "ramp.txt", ("ramp_time_s",))["ramp_time_s"]
     time, vref = column(table, "time"), column(table, "vref")
     figures = {"vref_err_mv": abs(value_at(time, vref, ramp_time) - vref[-1]) * 1e3, "vref_v": vref[-1]}
     figures.update(bounce_figures(folder))

@@ -5,19 +5,17 @@
 .include benches/monitor.inc
 .include benches/rail.inc
 .param tramp=10u
-.param sweep_top=1.25 sweep_bottom=0.5
+.param sweep_top={vdd} sweep_bottom=0.4
 .csparam ramp_time={tramp}
 .csparam quiet_from={tramp+16u}
 .csparam quiet_to={tramp+21u}
 .save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
 
-Vsrc src_pwl 0 PWL(0 0 {tramp} 1.2)
+Vsrc src_pwl 0 DC 0 PWL(0 0 {tramp} 1.2)
 
-.include benches/sweep.ctl
+.include benches/dc_sweep.ctl
 .control
 let stop = ramp_time + 21u
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 tran 2n $&stop
 .endc
 .include benches/bounce.ctl

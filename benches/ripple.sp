@@ -14,8 +14,6 @@ Vripple src ramp SIN(0 {ripple_amplitude} 10MEG)
 
 .control
 * Stop each run soon after reset asserts, because only the trip level is measured
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 stop when v(rst_n) < 0.3
 tran 2n 56u
 .endc

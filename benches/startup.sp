@@ -13,8 +13,6 @@ Vsrc src 0 PWL(0 0 {tramp} {vdd})
 
 .control
 let stop = ramp_time + 10u
-* Loosen the tolerance for the transient alone, because the bank's 50 MHz edges set its step
-option reltol=2e-3
 tran 2n $&stop
 .endc
 .include benches/bounce.ctl

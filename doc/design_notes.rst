@@ -30,28 +30,52 @@ Temperature drift
 Ready rising at half a volt
    The first ready sensed the bipolars against a pull-up gated by vref. In the rail's DC sweep at
    tt, ready rose at 0.51 V, where vref (0.27 V) sat below the tap, so RST_N rose with the rail
-   between 0.53 V and 0.63 V. The pull-up of ready's sense node is now a copy of the core current
-   (7.5 nA), which a starved core cannot outrun, and ready rises near 0.67 V at tt.
+   between 0.53 V and 0.63 V. A pull-up copied from the core current fixed the level at tt but not
+   across corners, because the bipolar share of the current moves with temperature.
 
-Start-up lost with the new sense
-   With only the mirror copy as pull-up, a core that carries no current also has no pull-up, so the
-   kick never fired and the reference stayed off in a transient ramp (the DC sweep hid it, because
-   the operating point was found by source stepping). Start-up and ready now have separate sense
-   nodes: start-up keeps the pull-up gated by vref, ready uses the mirror copy.
+Ready from a headroom replica
+   Ready now senses a replica branch: a 50 nA copy of the core current flows through about 200 mV
+   of rhigh into three npn13G2 units, so it runs out of headroom before the core does as the rail
+   falls. Four units mirror the replica against a pull-up equal to it, and a PMOS switch adds 40 mV
+   of headroom while ready is low, for hysteresis. A first replica of 12.5 nA through 19 MOhm took
+   about 40 us to charge the resistor's own capacitance, so ready rose 60 us late. The replica
+   now carries 50 nA through 4.8 MOhm and is ready within 2 us of the core.
 
-Self-heating stalls the solver
-   At ff_hot the operating point failed with "temperature limiting function received NaN" in the
-   npn13G2's thermal network. The bipolars carry nanoamperes, so every npn13G2 instance has
-   ``selft=0``.
+Leaky discharge devices at ff_hot
+   At ff and 70 C the two NMOS that discharge ready's delay capacitor (W 0.15 um, L 2 um, gates near
+   40 mV) leaked 14.6 nA together, as much as the charging current, so ready fell above a 1.2 V rail
+   in the DC sweep. They are now L = 10 um.
+
+Start-up stuck in partial states
+   The DC sweeps found states with vref near 0.35 V at a 1.2 V rail. Part of them were numerical:
+   the npn13G2 internal nodes of 144 cut-off units made the matrix singular, and the solver settled
+   with nanoamperes of base current at a few millivolts of VBE. ``rshunt=1e12`` in the sign-off
+   configuration removes those. The rest were real: the start node's pull-down (an NMOS gated by
+   vref in series with four npn13G2 on node a) conducted through a low-threshold NMOS at vref near
+   0.35 V. The NMOS is W 0.5 um, L 2 um and the pull-up gated by vref is W 0.15 um, L 80 um, which
+   leaves no stuck state at any corner in the DC sweeps.
+
+Start-up oscillation at ss_cold
+   With the first kick device (W 0.15 um, L 4 um) the reference relaxed at ss_cold: the kick drove
+   vref to 1.3 V, the loop overshot on the way back below the start level, and the kick fired again
+   every 4 us. The kick is now L = 8 um. It still drives vref to about 1.26 V at the end of a 10 us
+   ramp, because the 4.5 pF compensation capacitor ties the gate line to the rail, so the
+   ``ref_startup`` row at 10 us is missed. This is open.
+
+Ready's delay
+   The first delay (10 nA into 180 fF) held ready back by 19 us at tt and 34 us at ss_cold. The delay
+   capacitor is now the smallest cap_cmim (74 fF) with 17 nA, for 5.7 us at tt, 8.4 us at ss_cold and
+   4.7 us at ff_hot (``bg_dc`` bench).
 
 vref rises as the rail falls at ss_cold (open)
    At ss_cold vref peaks 21 mV above its settled value near a 0.85 V rail (``bg_dc`` bench,
    ``rise_mv``). The cause is not found yet. It is listed in ``signoff/pending``.
 
-Ready's delay at ss_cold (open)
-   After start-up, vref rings and the sense node resets the delay capacitor again, so ready rose
-   34.5 us into a 10 us ramp at ss_cold in the first cut. The delay capacitor was cut from 180 fF
-   to 74 fF. The corners are not closed yet.
+Ready's falling level at ss_cold and ff_hot (open)
+   The replica tracks VBE, while the vref branch needs vref plus the mirror's saturation voltage
+   whatever the temperature. Ready falls at 0.804 V at ss_cold, above the 0.80 V row, and at
+   0.595 V at ff_hot, where vref has already fallen below the tap, so the DC sweep at ff_hot shows
+   RST_N high between 0.62 V and 0.68 V. A replica of the vref branch itself is the next step.
 
 Comparator
 ----------
@@ -118,8 +142,17 @@ Benches
 Solver time
    The first whole-monitor transient ran at about 290 s per simulated microsecond, almost all of it
    in the sparse matrix factorisation of about 2000 equations. KLU (``options = "klu"`` in the
-   sign-off configuration) brings it to about 18 s per microsecond at tt. The bank and its supply
-   path keep the time step near 0.3 ns throughout, so the cost scales with the simulated time.
+   sign-off configuration) brings it to about 17 s per microsecond at tt. The bank and its supply
+   path keep the time step near 0.3 ns throughout, so the cost scales with the simulated time. The
+   transient benches loosen reltol to 2e-3 after their DC sweep, which saves about a fifth. A
+   damped package model or a sine clock saved less than that and was not kept. The 144
+   separate npn13G2 instances cost about a third of every time step.
+
+DC sweeps that restart
+   Each ``dc`` command solves its first point afresh, so a sweep down from the top could start in a
+   state the monitor never reaches from a power-up. The rail now comes from a behavioural source
+   in the bench, driven by one sweep that runs up, down and up again, so every point starts from
+   the previous one.
 
 Measures on a lost vector
    A vector made before a new ``tran`` is lost, so later ``meas`` lines failed. Values that must

@@ -40,16 +40,18 @@ First review of the plan
        reference sat below the tap.
      - Serious
      - Ready is combined with good ahead of the filter and its rise is delayed by a small mirror
-       current into a cap_cmim. Ready also senses the bipolar current against a copy of the core
-       current, so it stays low until the core regulates (near 0.67 V at tt). Note that ready low
-       also forces the filter's output low directly, so a falling ready asserts reset without the
-       filter delay.
-     - Rows ``por_hold``, ``por_release``, ``function_tt``, ``function`` and ``ready_fall``.
+       current into a cap_cmim (5.7 us at tt). Ready senses a replica branch that needs about
+       200 mV more rail than the core, so it stays low until the core regulates. Note that ready
+       low also forces the filter's output low directly, so a falling ready asserts reset without
+       the filter delay.
+     - Rows ``por_hold``, ``por_release``, ``function_tt``, ``function``, ``ready_fall`` and
+       ``ready_delay``.
    * - 4
      - The dips reach about 0.85 V at the monitor's pin, below the plan's headroom point, so ready
        could drop on every dip.
      - Serious
-     - Ready falls near 0.63 V of rail at tt in the DC sweep, well below the dip floor.
+     - Ready falls near 0.67 V of rail at tt in the DC sweep, below the dip floor. At ss_cold it
+       falls at 0.804 V, which misses the row by 4 mV and is listed.
      - Rows ``dip_immunity``, ``ripple_shift`` and ``ready_fall``.
    * - 5
      - npn13G2 mismatch is drawn per instance, so one unit against eight gives about 27 mV of
@@ -103,16 +105,17 @@ Second review of the plan
      - The filter's last gate holds its output low while ready is low, with long-L devices that
        still conduct at a 0.3 V rail, so leftover charge on the filter capacitor cannot release
        reset. A PMOS gated by the rail drains ready's delay capacitor while the rail is down.
-     - Bench ``flt_interrupt`` (filter and output alone). The interruption on the whole monitor
-       is not simulated yet and is listed in ``signoff/pending``.
+     - Rows ``interrupt_hold`` (1 us at 0 V, every corner) and ``interrupt_hold_long`` (10 us at
+       0 V, tt) on the whole monitor; bench ``flt_interrupt`` on the filter and output alone.
    * - 11
      - A resistor-only state of the Banba core, with both core nodes near 0.3 V, could survive
        start-up under an adverse amplifier offset, and ready would then release reset.
      - Serious
-     - Start-up and ready both sense the bipolars' own current, so neither lets go until the
-       bipolars conduct.
-     - Not simulated yet with the offset forced to plus and minus 3 sigma; listed in
-       ``signoff/pending``.
+     - Start-up senses the bipolars' own current on node a, and ready senses a replica branch whose
+       bipolars carry a copy of the core current, so neither lets go until the bipolars conduct.
+     - The DC sweeps of the ``dc`` bench (up, down and up again, 20 samples at every corner)
+       pass through the low-rail states. The start-up and por benches with the amplifier's offset
+       forced to plus and minus 3 sigma are not built yet and are listed in ``signoff/pending``.
    * - 12
      - The inverter bank had no minimum strength, so the transient rows could pass on a quiet
        rail.

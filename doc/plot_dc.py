@@ -10,19 +10,16 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
-RATIO = 17 / 27
-
 
 def main(folder, output):
     folder = Path(folder)
     print(f"reading the sweeps in {folder}")
-    down = measure.read_table(folder / "dc_down.txt")
-    up = measure.read_table(folder / "dc_up.txt")
+    down, up = measure.read_sweep(folder)
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for table, style, label in ((down, "-", "falling"), (up, "--", "rising")):
         rail = table["rail"]
         axes.plot(rail, table["vref"], "C0" + style, label=f"vref, {label}")
-        axes.plot(rail, [RATIO * value for value in rail], "C1" + style, label=f"k VDD, {label}")
+        axes.plot(rail, table["tap"], "C1" + style, label=f"tap (k VDD), {label}")
         axes.plot(rail, table["ready"], "C2" + style, label=f"ready, {label}")
         axes.plot(rail, table["rst"], "C3" + style, label=f"RST_N, {label}")
     axes.set_xlabel("Rail (V)")
