@@ -19,7 +19,7 @@ tran 2n 56u
 .endc
 .include benches/bounce.ctl
 .control
-linearize v(ramp) v(vmon) v(rst_n)
+* Write the raw points, because linearize would pad the stopped run with zeros up to 56 us
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)
@@ -31,7 +31,6 @@ alterparam ripple_amplitude=0.05
 reset
 stop when v(rst_n) < 0.3
 tran 2n 56u
-linearize v(ramp) v(vmon) v(rst_n)
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)

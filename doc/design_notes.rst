@@ -143,16 +143,32 @@ Solver time
    The first whole-monitor transient ran at about 290 s per simulated microsecond, almost all of it
    in the sparse matrix factorisation of about 2000 equations. KLU (``options = "klu"`` in the
    sign-off configuration) brings it to about 17 s per microsecond at tt. The bank and its supply
-   path keep the time step near 0.3 ns throughout, so the cost scales with the simulated time. The
-   transient benches loosen reltol to 2e-3 after their DC sweep, which saves about a fifth. A
-   damped package model or a sine clock saved less than that and was not kept. The 144
-   separate npn13G2 instances cost about a third of every time step.
+   path keep the time step near 0.3 ns throughout, so the cost scales with the simulated time. A reltol
+   of 2e-3 for the transient alone saved about a fifth, but the transient's own operating point
+   then failed at ff_hot, so the default is kept. A damped package model or a sine clock saved less
+   and was not kept. The 144 separate npn13G2 instances cost about a third of every time step.
 
 DC sweeps that restart
    Each ``dc`` command solves its first point afresh, so a sweep down from the top could start in a
    state the monitor never reaches from a power-up. The rail now comes from a behavioural source
    in the bench, driven by one sweep that runs up, down and up again, so every point starts from
    the previous one.
+
+DC sweeps inside the transient benches
+   With the supply path and the bank in the circuit, the same sweep at tt jumped at the rising
+   threshold into a state in which the reference is overdriven (vref near 0.9 times the rail) and
+   stayed there, so no falling threshold was found. A switch that is closed only in DC now ties the
+   monitor's pin to the swept source, so the sweep sees the monitor as the dc bench does. At
+   ff_hot the sweep still stops at the rising threshold ("timestep too small" in branch A's
+   npn13G2), so the transient benches that need a threshold give no figure at ff_hot. This is
+   open.
+
+Overdriven reference (open)
+   The reference has a second stable state in DC with node b above 1 V. There the amplifier's input
+   pair leaves its common-mode range, its output stays low and the mirror stays wide open. vref is
+   then high, so the comparator reports a low rail and reset is held, which is safe but never
+   releases. The transient runs at tt pass through the start-up overshoot without being caught in
+   it. Limiting node b or widening the amplifier's input range is the next step.
 
 Measures on a lost vector
    A vector made before a new ``tran`` is lost, so later ``meas`` lines failed. Values that must
