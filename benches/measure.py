@@ -10,6 +10,10 @@ class MeasureError(Exception):
     """A waveform or scalar that the figures need is missing or unusable."""
 
 
+class NoCrossing(MeasureError):
+    """A signal that the figures time never crosses its level."""
+
+
 # Readers
 
 def read_table(path):
@@ -123,7 +127,7 @@ def sweep_level(table, signal, direction):
     rail = column(table, "rail")
     found = relative_crossings(rail, column(table, signal), rail, 0.5, direction)
     if not found:
-        raise MeasureError(f"{signal} never crosses half the rail ({direction}) in the sweep")
+        raise NoCrossing(f"{signal} never crosses half the rail ({direction}) in the sweep")
     return max(found)
 
 
@@ -317,7 +321,14 @@ def figures_idd(folder):
 
 def figures_function(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(*read_sweep(folder))
+    try:
+        levels = sweep_thresholds(*read_sweep(folder))
+    except NoCrossing as error:
+        # A monitor whose reset never switches in its own sweep has failed the sequence
+        print(f"measure function: {error}", file=sys.stderr)
+        figures = {"ok": 0.0}
+        figures.update(bounce_figures(folder))
+        return figures
     table = read_table(folder / "tran.txt")
     peak, power_up = hold_peak(table, levels["vth_rise_v"])
     drop = source_crossing(table, "src", levels["vth_fall_v"], "fall", after=power_up)

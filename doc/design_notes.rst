@@ -173,3 +173,14 @@ Overdriven reference (open)
 Measures on a lost vector
    A vector made before a new ``tran`` is lost, so later ``meas`` lines failed. Values that must
    survive an analysis are kept in a string variable or written to a file.
+
+Planted fault read as an error
+   With the reset pull-down wired to the output stage's input, RST_N never rises, so the function
+   bench found no threshold in its sweep and its measurement stopped with an error. The planted
+   fault then counted as a crash, not a catch. A sweep with no threshold now gives ok = 0, while a
+   missing or garbled file still fails.
+
+Ripple runs padded with zeros
+   The ripple runs stop soon after reset asserts, and ``linearize`` filled the rest of the 56 us
+   with zeros, so one trip level read 0 V and the shift read about 1 V. The bench now writes the
+   raw points.

@@ -228,6 +228,20 @@ def test_function_fails_an_early_release(tmp_path):
     assert measure.figures_function(tmp_path)["ok"] == 0.0
 
 
+def test_function_without_a_threshold_is_not_ok(tmp_path):
+    split_sweep_files(tmp_path, 0.0, 1.06)
+    write_bounce(tmp_path)
+    function_table(tmp_path, 15e-6, 38e-6, 55e-6)
+    assert measure.figures_function(tmp_path)["ok"] == 0.0
+
+
+def test_function_with_a_missing_sweep_fails(tmp_path):
+    write_bounce(tmp_path)
+    function_table(tmp_path, 15e-6, 38e-6, 55e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_function(tmp_path)
+
+
 def test_function_fails_an_extra_edge(tmp_path):
     split_sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)

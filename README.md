@@ -40,7 +40,36 @@ The npn13G2 pair of the reference is two arrays of separate instances, 16 units 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
+run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/bod.toml`, 8 cores), except the
+ripple rows, which come from `signoff sim signoff/bod.toml ripple --corner tt,ss_cold` after the fix
+described in the design notes. The specification's rows are in `signoff/bod.limits.toml`; the project's
+own rows are in `signoff/bod.toml`. A missed or unmeasured row is listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.003 V to 1.043 V (19 of 20 samples ran) | 1.009 V to 1.051 V | 1.000 V to 1.042 V |
+| Hysteresis (20 samples) | 20 mV to 60 mV | 30.4 mV to 37.6 mV | 26.3 mV to 34.8 mV | 31.3 mV to 40.5 mV |
+| Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.084 V at most | 1.082 V at most |
+| Trips under 100 dips to 0.90 V | 0 | 0 | 0 | 0 |
+| Reset assertion after the falling crossing | at most 5 us | 2.84 us | 3.15 us | no figure (DC sweep stops) |
+| Reset below 0.1 V from a 0.4 V rail, 10 us and 100 us ramps | at most 0.1 V | 1.2 mV, 1.2 mV | 0.5 mV, 0.5 mV | no figure |
+| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 8.76 us, 3.20 us | 12.7 us, 3.62 us | no figure |
+| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.015 mV | 0.081 mV | no figure |
+| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.35 uA at 27 C, 1.45 uA at 70 C (stretch: below 2 uA) | | |
+| Whole sequence (function, ok) | 1 | 1 | 1 | no figure |
+| Reference loop phase margin | at least 45 deg | 60.0 deg | 49.8 deg | 70.9 deg |
+| Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 410 mV, 6.5 mV | 531 mV, 6.6 mV | 408 mV, 5.0 mV |
+| Reset held after a 1 us interruption, own row | at most 0.1 V | 1.2 mV | 0.5 mV | no figure |
+| Ready's delay, own row | at least 3 us | 5.8 us | 11.7 us | 4.7 us |
+| Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 21.1 mV | 0 mV |
+
+At ff_hot the benches that need a threshold give no figure, because their DC sweep stops at the rising
+threshold (see the design notes). The falling threshold at tt is 1.018 V with 34.4 mV of hysteresis
+without mismatch (`signoff sim signoff/bod.toml dc --corner tt --samples 0`), and the DC sweep is
+plotted below.
+
+![DC sweep at tt](doc/dc_sweep_tt.png)
 
 ## Test environment
 
@@ -56,7 +85,9 @@ A bank of sg13g2 inverters (`benches/inverter_bank.inc`) sits on its own 200 um 
 clock with 100 ps edges drives it through 50 Ohm and an sg13g2_buf_8, and eight sg13g2_inv_16 switch 2.4 pF
 of cap_cmim each. RST_N drives an sg13g2_buf_1 and 200 fF of wire. Every transient bench prints the bank's
 peak current and the bounce at the monitor's pin, and a row holds the bounce to at least 50 mV peak to peak.
-BANK_LINE
+In the CI run the bank's peak current was 27 mA at tt, 19 mA at ss_cold and 29 to 40 mA at ff_hot, and
+the bounce at the monitor's pin was 94 mV to 115 mV peak to peak at tt, 67 mV to 89 mV at ss_cold and
+135 mV to 172 mV at ff_hot.
 
 Benches that need a threshold find it with their own DC sweep of the rail (`benches/sweep.ctl`), which
 runs up, down and up again in one continuous sweep so that each point starts from the previous one.
@@ -75,7 +106,21 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with pytest and
 `signoff` is the project's sign-off tool and is required. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-CI_LINE
+The block benches in `benches/blocks/` (comparator trip points and delay, divider, filter delay and glitch
+train, output at a low rail, filter interruption, reference temperature drift) have no rows, so
+`signoff run` does not run them. Run one with `signoff sim signoff/bod.toml BENCH --corner tt`.
+
+CI's one run on a clean clone took about 88 minutes on 8 cores, well over the 30 minutes aimed at, because every
+transient simulates the 50 MHz bank with a time step near 0.3 ns. The slowest runs were the 100 us por
+and startup ramps (about 1,500 s of ngspice time each). The por bench records the CPU time per simulated
+microsecond: 15.3 s at tt on the 10 us ramp and 12.7 s on the 100 us ramp, so each transient run takes
+well over the 5 CPU minutes aimed at.
+
+That CI run ended SIGNOFF FAIL, for two reasons that were mended afterwards without a second whole run:
+`signoff/pending` did not yet list the rows that the run missed, and the planted fault made the function
+bench's measurement stop with an error (no threshold in its sweep) instead of printing ok = 0. The
+measurement now prints ok = 0 in that case, which was checked by running it again on that run's folder
+for the planted fault (ok = 0) and for the clean circuit (ok = 1).
 
 ## Documents
 
