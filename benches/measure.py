@@ -132,15 +132,8 @@ def sweep_level(table, signal, direction):
 
 
 def read_sweep(folder):
-    """Falling and rising halves of the rail sweeps.
-
-    The dc bench writes one continuous sweep (up, down and up again) to dc_sweep.txt; the
-    transient benches write an up sweep and a down sweep to dc_up.txt and dc_down.txt.
-    """
-    folder = Path(folder)
-    if not (folder / "dc_sweep.txt").is_file():
-        return read_table(folder / "dc_down.txt"), read_table(folder / "dc_up.txt")
-    table = read_table(folder / "dc_sweep.txt")
+    """Falling and rising halves of the rail sweep: up, down and up again."""
+    table = read_table(Path(folder) / "dc_sweep.txt")
     sweep = column(table, "v-sweep")
     if max(sweep) < 3.0 - 1e-6 or min(sweep) > 1e-6:
         raise MeasureError("the rail sweep does not run from 0 to 3")

@@ -38,12 +38,6 @@ def sweep_files(folder, level_fall, level_rise):
     write_table(folder / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready"], sweep_rows(level_fall, level_rise))
 
 
-def split_sweep_files(folder, level_fall, level_rise):
-    """The up and down sweeps that a transient bench writes."""
-    rows = sweep_rows(level_fall, level_rise)
-    write_table(folder / "dc_up.txt", ["v-sweep", "rail", "rst", "ready"], [row for row in rows if row[0] <= 1.0])
-    write_table(folder / "dc_down.txt", ["v-sweep", "rail", "rst", "ready"], [row for row in rows if 1.0 <= row[0] < 2.0])
-
 
 # Primitives
 
@@ -125,20 +119,6 @@ def test_dc_sweep_that_stops_short_fails(tmp_path):
         measure.figures_dc(tmp_path)
 
 
-def test_split_sweeps_without_the_down_file_fail(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
-    (tmp_path / "dc_down.txt").unlink()
-    with pytest.raises(measure.MeasureError):
-        measure.read_sweep(tmp_path)
-
-
-def test_split_sweeps_give_the_same_thresholds(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
-    levels = measure.sweep_thresholds(*measure.read_sweep(tmp_path))
-    assert levels["vth_fall_v"] == pytest.approx(1.020, abs=1.5e-3)
-    assert levels["vth_rise_v"] == pytest.approx(1.060, abs=1.5e-3)
-
-
 def test_dc_without_a_fall_fails(tmp_path):
     sweep_files(tmp_path, 0.0, 1.06)
     with pytest.raises(measure.MeasureError):
@@ -156,7 +136,7 @@ def brownout_table(folder, assert_time):
 
 
 def test_brownout_delay_known_answer(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     # The ramp passes 1.02 V at 5.65 us; reset falls at 7.65 us
     brownout_table(tmp_path, 7.65e-6)
@@ -168,7 +148,7 @@ def test_brownout_delay_known_answer(tmp_path):
 
 
 def test_brownout_not_released_fails(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     brownout_table(tmp_path, 1e-6)
     with pytest.raises(measure.MeasureError):
@@ -200,7 +180,7 @@ def function_table(folder, release, assertion, rerelease, glitch=None):
 
 
 def test_function_passes_a_good_sequence(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     # Rising threshold crossed at 8.83 us, falling at 35.6 us, recovery at 46.53 us
     function_table(tmp_path, 15e-6, 38e-6, 55e-6)
@@ -213,7 +193,7 @@ def test_function_passes_a_good_sequence(tmp_path):
 
 
 def test_function_fails_a_slow_assertion(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     function_table(tmp_path, 15e-6, 41.0e-6, 55e-6)
     figures = measure.figures_function(tmp_path)
@@ -222,14 +202,14 @@ def test_function_fails_a_slow_assertion(tmp_path):
 
 
 def test_function_fails_an_early_release(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     function_table(tmp_path, 6e-6, 38e-6, 55e-6)
     assert measure.figures_function(tmp_path)["ok"] == 0.0
 
 
 def test_function_without_a_threshold_is_not_ok(tmp_path):
-    split_sweep_files(tmp_path, 0.0, 1.06)
+    sweep_files(tmp_path, 0.0, 1.06)
     write_bounce(tmp_path)
     function_table(tmp_path, 15e-6, 38e-6, 55e-6)
     assert measure.figures_function(tmp_path)["ok"] == 0.0
@@ -243,7 +223,7 @@ def test_function_with_a_missing_sweep_fails(tmp_path):
 
 
 def test_function_fails_an_extra_edge(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     function_table(tmp_path, 15e-6, 38e-6, 55e-6, glitch=(20e-6, 21e-6))
     assert measure.figures_function(tmp_path)["ok"] == 0.0
@@ -282,7 +262,7 @@ def test_idd_not_released_fails(tmp_path):
 
 
 def test_por_hold_and_release(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     rows = []
     for index in range(0, 3501):
@@ -300,7 +280,7 @@ def test_por_hold_and_release(tmp_path):
 
 
 def test_por_without_cpu_report_fails(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     rows = [(index * 1e-8, min(1.2, 1.2 * index * 1e-8 / 10e-6), 1.2, 1.2 if index > 2000 else 0.0)
             for index in range(0, 3001)]
@@ -333,7 +313,7 @@ def interrupt_table(folder, bump):
 
 
 def test_interrupt_hold_and_release(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     interrupt_table(tmp_path, bump=False)
     figures = measure.figures_interrupt(tmp_path)
@@ -344,7 +324,7 @@ def test_interrupt_hold_and_release(tmp_path):
 
 
 def test_interrupt_catches_a_release_at_low_rail(tmp_path):
-    split_sweep_files(tmp_path, 1.020, 1.060)
+    sweep_files(tmp_path, 1.020, 1.060)
     write_bounce(tmp_path)
     interrupt_table(tmp_path, bump=True)
     assert measure.figures_interrupt(tmp_path)["rst_peak_v"] == pytest.approx(0.3)
