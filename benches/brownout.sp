@@ -3,17 +3,17 @@
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
-.include benches/rail.inc
-.param sweep_top={vdd} sweep_bottom=0.4
-.csparam quiet_from=1u
-.csparam quiet_to=4.5u
-.save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
+.include benches/search.inc
+.param rail_start=1.15
+.csparam quiet_from=0.4u
+.csparam quiet_to=1.9u
+.save v(src) v(vmon) v(rst_n) v(xdut.good) i(Vbank_sense)
 
-Vsrc src_pwl 0 DC 0 PWL(0 1.15 5u 1.15 6u 0.95 16u 0.95)
+Vsrc src_pwl 0 PWL(0 1.15 2u 1.15 3u 0.95 8.5u 0.95)
 
-.include benches/dc_sweep.ctl
+.include benches/search.ctl
 .control
-tran 2n 16u
+tran 2n 8.5u
 .endc
 .include benches/bounce.ctl
 .control

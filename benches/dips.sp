@@ -1,17 +1,21 @@
-* Dip immunity, 100 dips to 0.90 V at the package pins
+* Dip immunity, 100 dips to 0.90 V at the package pins, then a real brown-out
 .include ip/bod_top.spice
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
-.csparam quiet_from=1u
-.csparam quiet_to=4.5u
-.save v(src) v(vmon) v(rst_n) i(Vbank_sense)
+.include benches/search.inc
+.param rail_start=1.15
+.csparam quiet_from=0.4u
+.csparam quiet_to=1.9u
+.save v(src) v(vmon) v(rst_n) v(xdut.good) i(Vbank_sense)
 
-* Rail at 1.15 V, dips of 50 ns at half depth every 500 ns from 5 us
-Vsrc src 0 PULSE(1.15 0.90 5u 10n 10n 40n 500n 100)
+* Rail at 1.15 V, dips of 50 ns at half depth every 500 ns from 2 us, then down to 0.95 V in 1 us
+Vbase base 0 PWL(0 1.15 52u 1.15 53u 0.95 58u 0.95)
+Vdips src_pwl base PULSE(0 -0.25 2u 10n 10n 40n 500n 100)
 
+.include benches/search.ctl
 .control
-tran 2n 56u
+tran 2n 58u
 .endc
 .include benches/bounce.ctl
 .control

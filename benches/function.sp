@@ -1,21 +1,24 @@
-* Power-up, brown-out to 0.90 V and recovery
+* Power-up, brown-out to 0.90 V, recovery and a short interruption
 .include ip/bod_top.spice
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
-.include benches/rail.inc
-.param sweep_top={vdd} sweep_bottom=0.4
-.csparam quiet_from=30u
-.csparam quiet_to=34.5u
-.save v(src) v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) i(Vbank_sense)
+.include benches/search.inc
+.param toff=1u
+.param rail_start=0
+.csparam quiet_from=24u
+.csparam quiet_to=29.5u
+.csparam stop_time={88u+toff}
+.save v(src) v(vmon) v(rst_n) v(xdut.good) i(Vbank_sense)
 
-* Up in 10 us, hold, down to 0.90 V for 10 us, back up
-Vsrc src_pwl 0 DC 0 PWL(0 0 10u {vdd} 35u {vdd} 36u 0.90 46u 0.90 47u {vdd} 75u {vdd})
+* Up in 10 us, down to 0.90 V at 30 us, back at 37 us, down to 0 V at 58 us for toff, back up in 10 us
+* Each event comes 20 us after the threshold crossing before it, the longest release allowed.
+Vsrc src_pwl 0 PWL(0 0 10u {vdd} 30u {vdd} 31u 0.90 37u 0.90 38u {vdd} 58u {vdd} 58.1u 0
++ {58.1u+toff} 0 {68.1u+toff} {vdd} {88u+toff} {vdd})
 
-.include benches/dc_sweep.ctl
+.include benches/search.ctl
 .control
-tran 2n 75u
-rusage time
+tran 2n $&stop_time
 .endc
 .include benches/bounce.ctl
 .control

@@ -1,8 +1,19 @@
 * Switching inverter bank
 
-* Bench clock, 50 MHz with 100 ps edges through 50 ohm
-Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p 9.9n 20n)
+* Bench clock, 6.25 MHz with 100 ps edges through 50 ohm
+* Each edge rings the package against the decoupling for about 40 ns, so every edge of this clock
+* gives the full bounce of a 50 MHz clock while the time steps scale with the number of edges.
+* The period is no multiple of the ripple's 100 ns or the dips' 500 ns, so the edges sweep across both.
+* bank_on = 0 stops the clock for the threshold search and the ripple bench's quiet run.
+.param bank_period=160n bank_on=1
+.csparam bank_period={bank_period}
+Vclk clk_src 0 PULSE(0 {bank_on*vdd} 1n 100p 100p {bank_period/2-100p} {bank_period})
 Rclk clk_src clk 50
+
+* Start the operating point with the bank's rail at the run's first rail, as the monitor's
+.nodeset v(pad)={rail_op}
+.nodeset v(vbank)={rail_op}
+.nodeset v(vbank_cells)={rail_op}
 
 * Sense the bank's own current
 Vbank_sense vbank vbank_cells 0

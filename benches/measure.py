@@ -115,12 +115,7 @@ def window(x, y, start, stop):
     return picked
 
 
-def first_after(values, point):
-    later = [value for value in values if value >= point]
-    return later[0] if later else None
-
-
-# Thresholds from the down and up DC sweeps
+# Thresholds from the DC sweep and from the transient search
 
 def sweep_level(table, signal, direction):
     """Rail at which signal crosses half the rail, nearest the sweep's high end."""
@@ -132,15 +127,17 @@ def sweep_level(table, signal, direction):
 
 
 def read_sweep(folder):
-    """Falling and rising halves of the rail sweep: up, down and up again."""
+    """Falling and rising halves of the rail sweep: down from the top to the bottom, then back up."""
     table = read_table(Path(folder) / "dc_sweep.txt")
-    sweep = column(table, "v-sweep")
-    if max(sweep) < 3.0 - 1e-6 or min(sweep) > 1e-6:
-        raise MeasureError("the rail sweep does not run from 0 to 3")
+    rail = column(table, "rail")
+    bottom = rail.index(min(rail))
+    if rail[0] < max(rail) - 1e-3 or rail[-1] < max(rail) - 1e-3:
+        raise MeasureError("the rail sweep does not start and end at its top")
+    if rail[bottom] > 0.45 or bottom in (0, len(rail) - 1):
+        raise MeasureError("the rail sweep does not reach 0.45 V between its ends")
     halves = []
-    for start, stop in ((1.0, 2.0 - 1e-9), (2.0, 3.0 + 1e-9)):
-        picked = [index for index, value in enumerate(sweep) if start - 1e-9 <= value <= stop]
-        halves.append({name: [values[index] for index in picked] for name, values in table.items()})
+    for start, stop in ((0, bottom + 1), (bottom, len(rail))):
+        halves.append({name: values[start:stop] for name, values in table.items()})
     return halves
 
 
@@ -152,6 +149,32 @@ def sweep_thresholds(down, up):
         "ready_fall_v": sweep_level(down, "ready", "fall"),
         "ready_rise_v": sweep_level(up, "ready", "rise"),
     }
+
+
+def search_thresholds(folder):
+    """Falling and rising thresholds from the slow ramp of the rail, read at the comparator's output."""
+    table = read_table(Path(folder) / "search.txt")
+    time, rail, good = column(table, "time"), column(table, "rail"), column(table, "good")
+    if good[0] < 0.5 * rail[0]:
+        raise MeasureError("the comparator reports a low rail at the start of the search")
+    falls = relative_crossings(time, good, rail, 0.5, "fall")
+    if not falls:
+        raise NoCrossing("the comparator never falls in the search")
+    rises = [point for point in relative_crossings(time, good, rail, 0.5, "rise") if point > falls[0]]
+    if not rises:
+        raise NoCrossing("the comparator never rises again in the search")
+    return {"vth_fall_v": value_at(time, rail, falls[0]), "vth_rise_v": value_at(time, rail, rises[0])}
+
+
+def window_mean(x, y, start, stop):
+    """Mean of y over start to stop, by the trapezoid rule on the samples and the interpolated ends."""
+    if not x[0] <= start < stop <= x[-1]:
+        raise MeasureError(f"{start:g} to {stop:g} lies outside the waveform ({x[0]:g} to {x[-1]:g})")
+    points = [(start, value_at(x, y, start))]
+    points += [(position, value) for position, value in zip(x, y) if start < position < stop]
+    points.append((stop, value_at(x, y, stop)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - start)
 
 
 # Bench figures
@@ -202,18 +225,32 @@ def figures_dc(folder):
 
 def figures_dips(folder):
     folder = Path(folder)
+    levels = search_thresholds(folder)
     table = read_table(folder / "tran.txt")
-    first_dip = source_crossing(table, "src", 1.10, "fall")
+    time, source = column(table, "time"), column(table, "src")
+    dips = crossings(time, source, 1.10, "fall")
+    if len(dips) != 101:
+        raise MeasureError(f"the source falls through 1.10 V {len(dips)} times, not 100 dips and the ramp")
+    first_dip, ramp = dips[0], dips[-1]
+    ramp_start = [point for point in crossings(time, source, 1.149, "fall") if point <= ramp][-1]
     if not released_before(table, first_dip):
         raise MeasureError("RST_N is not released before the first dip")
-    figures = {"trips": float(len(reset_edges(table, "fall", after=first_dip - 1e-6)))}
+    crossing = source_crossing(table, "src", levels["vth_fall_v"], "fall", after=ramp_start)
+    if time[-1] < crossing + 5e-6:
+        raise MeasureError("the run ends less than 5 us after the final falling crossing")
+    falls = reset_edges(table, "fall", after=first_dip - 1e-6)
+    figures = {
+        "trips": float(len([point for point in falls if point < ramp_start])),
+        "final_asserts": float(len([point for point in falls if ramp_start <= point <= crossing + 5e-6])),
+        "vth_fall_v": levels["vth_fall_v"],
+    }
     figures.update(bounce_figures(folder))
     return figures
 
 
 def figures_brownout(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(*read_sweep(folder))
+    levels = search_thresholds(folder)
     table = read_table(folder / "tran.txt")
     ramp_start = source_crossing(table, "src", 1.149, "fall")
     if not released_before(table, ramp_start):
@@ -227,77 +264,91 @@ def figures_brownout(folder):
     return figures
 
 
-def hold_peak(table, rise_level, floor=0.4):
+def hold_peak(table, rise_level, floor=0.4, after=0.0):
     """Highest RST_N while the source climbs from floor to the rising threshold."""
-    time, source, rst = column(table, "time"), column(table, "src"), column(table, "rst")
-    start = source_crossing(table, "src", floor, "rise")
-    stop = source_crossing(table, "src", rise_level, "rise")
+    time, rst = column(table, "time"), column(table, "rst")
+    start = source_crossing(table, "src", floor, "rise", after=after)
+    stop = source_crossing(table, "src", rise_level, "rise", after=start)
     return max(window(time, rst, start, stop)), stop
+
+
+SETTLED_AFTER = 20e-6
+AVERAGED_PERIODS = 2
 
 
 def figures_por(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(*read_sweep(folder))
+    levels = search_thresholds(folder)
     table = read_table(folder / "tran.txt")
+    scalars = required_scalars(folder / "ramp.txt", ("ramp_time_s", "bank_period_s"))
+    ramp_time, period = scalars["ramp_time_s"], scalars["bank_period_s"]
     peak, crossing = hold_peak(table, levels["vth_rise_v"])
     edges = reset_edges(table, "rise", after=source_crossing(table, "src", 0.4, "rise"))
     if not edges:
         raise MeasureError("RST_N is never released")
+    time, vref = column(table, "time"), column(table, "vref")
+    span = AVERAGED_PERIODS * period
+    settled_from = ramp_time + SETTLED_AFTER
+    at_ramp_end = window_mean(time, vref, ramp_time, ramp_time + span)
+    settled = window_mean(time, vref, settled_from, settled_from + span)
+    settled_window = window(time, vref, settled_from, settled_from + span)
     figures = {"rst_peak_v": peak, "release_us": (edges[0] - crossing) * 1e6,
-               "vth_rise_v": levels["vth_rise_v"]}
+               "vth_rise_v": levels["vth_rise_v"],
+               "vref_err_mv": abs(at_ramp_end - settled) * 1e3, "vref_v": settled,
+               "vref_pp_mv": (max(settled_window) - min(settled_window)) * 1e3}
     figures.update(bounce_figures(folder))
-    figures["cpu_s"] = analysis_seconds(Path(folder) / "run.log")
-    figures["cpu_per_us_s"] = figures["cpu_s"] / (column(table, "time")[-1] * 1e6)
+    totals = analysis_seconds(folder / "run.log")
+    if len(totals) < 2:
+        raise MeasureError("the log lacks the analysis time after the search or after the ramp")
+    figures["cpu_s"] = totals[-1]
+    figures["cpu_per_us_s"] = (totals[-1] - totals[-2]) / (time[-1] * 1e6)
     return figures
 
 
 def analysis_seconds(log):
-    """ngspice's own total analysis time, from its rusage report in the run's log."""
+    """ngspice's running totals of analysis time, from each rusage report in the run's log."""
     if not log.is_file():
         raise MeasureError(f"{log.name} is missing")
+    totals = []
     for line in log.read_text(errors="replace").splitlines():
         if line.strip().startswith("Total analysis time (seconds)"):
             try:
-                return float(line.split("=")[1])
+                totals.append(float(line.split("=")[1]))
             except (IndexError, ValueError) as error:
                 raise MeasureError(f"unreadable analysis time: {line!r}") from error
-    raise MeasureError("the log has no analysis time")
-
-
-def figures_interrupt(folder):
-    folder = Path(folder)
-    levels = sweep_thresholds(*read_sweep(folder))
-    table = read_table(folder / "tran.txt")
-    collapse = source_crossing(table, "src", 1.0, "fall")
-    if not released_before(table, collapse):
-        raise MeasureError("RST_N is not released before the interruption")
-    time, source, rst = column(table, "time"), column(table, "src"), column(table, "rst")
-    start = source_crossing(table, "src", 0.4, "rise", after=collapse)
-    stop = source_crossing(table, "src", levels["vth_rise_v"], "rise", after=collapse)
-    edges = reset_edges(table, "rise", after=stop - 1e-6)
-    if not edges:
-        raise MeasureError("RST_N is not released after the interruption")
-    figures = {"rst_peak_v": max(window(time, rst, start, stop)), "release_us": (edges[0] - stop) * 1e6}
-    figures.update(bounce_figures(folder))
-    return figures
+    if not totals:
+        raise MeasureError("the log has no analysis time")
+    return totals
 
 
 def trip_level(table):
-    """Clean ramp level at the first assertion after the ramp starts."""
+    """Ramp level at the first assertion after the ramp starts, and its time."""
     ramp_start = source_crossing(table, "ramp", 1.099, "fall")
-    if not released_before(table, ramp_start):
+    if not released_before(table, ramp_start, span=0.5e-6):
         raise MeasureError("RST_N is not released before the ramp")
-    edges = reset_edges(table, "fall", after=ramp_start - 1e-6)
+    edges = reset_edges(table, "fall", after=ramp_start - 0.5e-6)
     if not edges:
         raise MeasureError("RST_N never asserts on the ramp")
-    return value_at(column(table, "time"), column(table, "ramp"), edges[0])
+    return value_at(column(table, "time"), column(table, "ramp"), edges[0]), ramp_start, edges[0]
 
 
 def figures_ripple(folder):
     folder = Path(folder)
-    clean = trip_level(read_table(folder / "clean.txt"))
-    rippled = trip_level(read_table(folder / "rippled.txt"))
-    figures = {"shift_mv": abs(rippled - clean) * 1e3, "trip_clean_v": clean, "trip_ripple_v": rippled}
+    clean_table, rippled_table = read_table(folder / "clean.txt"), read_table(folder / "rippled.txt")
+    clean, ramp_start, clean_trip = trip_level(clean_table)
+    rippled, _, rippled_trip = trip_level(rippled_table)
+    quiet = trip_level(read_table(folder / "quiet.txt"))[0]
+
+    # Ripple that reached the monitor's pin: the rippled rail less the clean one, before either trip
+    clean_time, clean_rail = column(clean_table, "time"), column(clean_table, "rail")
+    difference = [rail - value_at(clean_time, clean_rail, point)
+                  for point, rail in zip(column(rippled_table, "time"), column(rippled_table, "rail"))
+                  if ramp_start <= point <= min(clean_trip, rippled_trip)]
+    if len(difference) < 2:
+        raise MeasureError("no rippled samples between the ramp's start and the trip")
+    figures = {"shift_mv": abs(rippled - clean) * 1e3, "bank_shift_mv": abs(clean - quiet) * 1e3,
+               "ripple_pp_mv": (max(difference) - min(difference)) * 1e3,
+               "trip_clean_v": clean, "trip_ripple_v": rippled, "trip_quiet_v": quiet}
     figures.update(bounce_figures(folder))
     return figures
 
@@ -312,45 +363,50 @@ def figures_idd(folder):
     return figures
 
 
+def between(points, start, stop):
+    return [point for point in points if start < point < stop]
+
+
 def figures_function(folder):
     folder = Path(folder)
     try:
-        levels = sweep_thresholds(*read_sweep(folder))
+        levels = search_thresholds(folder)
     except NoCrossing as error:
-        # A monitor whose reset never switches in its own sweep has failed the sequence
+        # A comparator that never switches in the search has failed the sequence
         print(f"measure function: {error}", file=sys.stderr)
         figures = {"ok": 0.0}
         figures.update(bounce_figures(folder))
         return figures
     table = read_table(folder / "tran.txt")
-    peak, power_up = hold_peak(table, levels["vth_rise_v"])
-    drop = source_crossing(table, "src", levels["vth_fall_v"], "fall", after=power_up)
-    recovery = source_crossing(table, "src", levels["vth_rise_v"], "rise", after=drop)
-    rises = reset_edges(table, "rise", after=source_crossing(table, "src", 0.4, "rise"))
-    falls = reset_edges(table, "fall", after=power_up)
-    figures = {"hold_peak_v": peak}
-    ok = peak < 0.1
-    if len(rises) == 2 and len(falls) == 1 and rises[0] < falls[0] < rises[1]:
-        figures["release_us"] = (rises[0] - power_up) * 1e6
-        figures["assert_us"] = (falls[0] - drop) * 1e6
-        figures["rerelease_us"] = (rises[1] - recovery) * 1e6
-        ok = ok and 0 <= figures["release_us"] <= 20 and 0 <= figures["assert_us"] <= 5
-        ok = ok and 0 <= figures["rerelease_us"] <= 20
+    fall, rise = levels["vth_fall_v"], levels["vth_rise_v"]
+
+    # Events of the source: power-up, brown-out, recovery and interruption
+    start = source_crossing(table, "src", 0.4, "rise")
+    hold, power_up = hold_peak(table, rise)
+    drop = source_crossing(table, "src", fall, "fall", after=power_up)
+    recovery = source_crossing(table, "src", rise, "rise", after=drop)
+    collapse = source_crossing(table, "src", 0.4, "fall", after=recovery)
+    peak, back_up = hold_peak(table, rise, after=collapse)
+
+    rises = reset_edges(table, "rise", after=start)
+    falls = reset_edges(table, "fall", after=start)
+    first, second = between(rises, start, drop), between(rises, drop, collapse)
+    asserted, last = between(falls, power_up, recovery), between(rises, back_up - 1e-6, math.inf)
+    figures = {"hold_peak_v": hold, "rst_peak_v": peak}
+    ok = hold < 0.1 and peak < 0.1
+    if len(first) == 1 and len(asserted) == 1 and len(second) == 1 and last:
+        figures["release_us"] = (first[0] - power_up) * 1e6
+        figures["assert_us"] = (asserted[0] - drop) * 1e6
+        figures["rerelease_us"] = (second[0] - recovery) * 1e6
+        figures["interrupt_release_us"] = (last[0] - back_up) * 1e6
+        for name, limit in (("release_us", 20), ("assert_us", 5), ("rerelease_us", 20),
+                            ("interrupt_release_us", 20)):
+            ok = ok and 0 <= figures[name] <= limit
     else:
         figures["reset_rises"] = float(len(rises))
-        figures["reset_falls"] = float(len(falls))
+        figures["reset_falls"] = float(len(between(falls, start, collapse)))
         ok = False
     figures["ok"] = 1.0 if ok else 0.0
-    figures.update(bounce_figures(folder))
-    return figures
-
-
-def figures_startup(folder):
-    folder = Path(folder)
-    table = read_table(folder / "tran.txt")
-    ramp_time = required_scalars(folder / "ramp.txt", ("ramp_time_s",))["ramp_time_s"]
-    time, vref = column(table, "time"), column(table, "vref")
-    figures = {"vref_err_mv": abs(value_at(time, vref, ramp_time) - vref[-1]) * 1e3, "vref_v": vref[-1]}
     figures.update(bounce_figures(folder))
     return figures
 
@@ -368,7 +424,7 @@ def figures_loop(folder):
 BENCHES = {
     "dc": figures_dc, "dips": figures_dips, "brownout": figures_brownout, "por": figures_por,
     "ripple": figures_ripple, "idd": figures_idd, "function": figures_function,
-    "startup": figures_startup, "loop": figures_loop, "interrupt": figures_interrupt,
+    "loop": figures_loop,
 }
 
 

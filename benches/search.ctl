@@ -1,0 +1,16 @@
+* Threshold search, with the bank stopped
+.control
+alterparam search=1
+alterparam bank_on=0
+reset
+tran 100n $&search_end
+let rail = v(vmon)
+let good = v(xdut.good)
+wrdata search.txt rail good
+rusage time
+
+* Back to the deck's own rail, with the bank switching
+alterparam search=0
+alterparam bank_on=1
+reset
+.endc
