@@ -1,8 +1,8 @@
 * Rail source with the threshold search
 * The rail follows the deck's own source at src_pwl, or during the search a slow ramp down through
-* the falling threshold and back up through the rising one. 2 mV/us across both windows keeps the
-* tap's and the comparator's lag near 2 mV.
-.param search_fast=10k search_slow=2k
+* the falling threshold and back up through the rising one. At 0.5 mV/us across both windows the
+* tap's and the comparator's lag puts the falling level about 3 mV low and the rising one 2 mV high.
+.param search_fast=10k search_slow=0.5k
 .param search_t1={3u+(vdd-1.08)/search_fast}
 .param search_t2={search_t1+(1.08-0.97)/search_slow}
 .param search_t3={search_t2+(0.97-0.95)/search_fast}
