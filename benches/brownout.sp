@@ -4,16 +4,17 @@
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
 .include benches/search.inc
-.param rail_start=1.15
-.csparam quiet_from=0.4u
-.csparam quiet_to=1.9u
+.param bank_start=28u
+.csparam quiet_from=28.3u
+.csparam quiet_to=31.9u
 .save v(src) v(vmon) v(rst_n) v(xdut.good) i(Vbank_sense)
 
-Vsrc src_pwl 0 PWL(0 1.15 2u 1.15 3u 0.95 8.5u 0.95)
+* Power-up to 1.15 V, with the bank from 28 us, then the ramp at 32 us
+Vsrc src_pwl 0 PWL(0 0 10u 1.15 32u 1.15 33u 0.95 38.5u 0.95)
 
 .include benches/search.ctl
 .control
-tran 2n 8.5u
+tran 10n 38.5u
 .endc
 .include benches/bounce.ctl
 .control

@@ -1,7 +1,6 @@
 * Threshold and hysteresis, DC sweep of the rail
 .include ip/bod_top.spice
 .include benches/monitor.inc
-.param rail_start={vdd}
 .save v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap)
 
 * Rail sweep from the corner's rail down to 0.4 V and back
@@ -26,6 +25,12 @@ Vsweep sweep 0 0
 Venable enable 0 1
 Bsrc vmon 0 V = v(enable)*pwl(v(sweep), 0, {sweep_top}, {sweep_s1}, 1.13,
 + {sweep_s2}, 0.95, {sweep_s3}, {sweep_bottom}, {sweep_s4}, 0.95, {sweep_s5}, 1.13, {sweep_s6}, {sweep_top})
+
+* Start at the top with the reference up and reset released
+.nodeset v(xdut.xcore.vref)=0.65
+.nodeset v(xdut.good)={vdd}
+.nodeset v(xdut.ready)={vdd}
+.nodeset v(rst_n)={vdd}
 
 .control
 option itl2=200

@@ -4,18 +4,19 @@
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
 .include benches/search.inc
-.param rail_start=1.15
-.csparam quiet_from=0.4u
-.csparam quiet_to=1.9u
+.param bank_start=28u
+.csparam quiet_from=28.3u
+.csparam quiet_to=31.9u
 .save v(src) v(vmon) v(rst_n) v(xdut.good) i(Vbank_sense)
 
-* Rail at 1.15 V, dips of 50 ns at half depth every 500 ns from 2 us, then down to 0.95 V in 1 us
-Vbase base 0 PWL(0 1.15 52u 1.15 53u 0.95 58u 0.95)
-Vdips src_pwl base PULSE(0 -0.25 2u 10n 10n 40n 500n 100)
+* Power-up to 1.15 V, dips of 50 ns at half depth every 500 ns from 32 us, then down to 0.95 V in 1 us
+* The bank starts once reset is released, so the power-up costs few time steps.
+Vbase base 0 PWL(0 0 10u 1.15 82u 1.15 83u 0.95 88u 0.95)
+Vdips src_pwl base PULSE(0 -0.25 32u 10n 10n 40n 500n 100)
 
 .include benches/search.ctl
 .control
-tran 2n 58u
+tran 10n 88u
 .endc
 .include benches/bounce.ctl
 .control

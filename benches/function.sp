@@ -5,7 +5,6 @@
 .include benches/monitor.inc
 .include benches/search.inc
 .param toff=1u
-.param rail_start=0
 .csparam quiet_from=24u
 .csparam quiet_to=29.5u
 .csparam stop_time={88u+toff}

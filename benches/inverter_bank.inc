@@ -1,22 +1,17 @@
 * Switching inverter bank
 
-* Bench clock, 6.25 MHz with 100 ps edges through 50 ohm
+* Bench clock, 6.25 MHz with 100 ps edges through 50 ohm, from bank_start on
 * Each edge rings the package against the decoupling for about 40 ns, so every edge of this clock
 * gives the full bounce of a 50 MHz clock while the time steps scale with the number of edges.
 * The period is no multiple of the ripple's 100 ns or the dips' 500 ns, so the edges sweep across both.
 * bank_on = 0 stops the clock for the threshold search and the ripple bench's quiet run. It also
 * stretches the period to 1 s, because every corner of a pulse is a breakpoint that restarts the
 * time step, even at zero amplitude.
-.param bank_period=160n bank_on=1
+.param bank_period=160n bank_on=1 bank_start=1n
 .param clock_period={bank_on*bank_period+(1-bank_on)*1}
 .csparam bank_period={bank_period}
-Vclk clk_src 0 PULSE(0 {bank_on*vdd} 1n 100p 100p {clock_period/2-100p} {clock_period})
+Vclk clk_src 0 PULSE(0 {bank_on*vdd} {bank_start} 100p 100p {clock_period/2-100p} {clock_period})
 Rclk clk_src clk 50
-
-* Start the operating point with the bank's rail at the run's first rail, as the monitor's
-.nodeset v(pad)={rail_op}
-.nodeset v(vbank)={rail_op}
-.nodeset v(vbank_cells)={rail_op}
 
 * Sense the bank's own current
 Vbank_sense vbank vbank_cells 0

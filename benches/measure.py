@@ -152,12 +152,21 @@ def sweep_thresholds(down, up):
 
 
 def search_thresholds(folder):
-    """Falling and rising thresholds from the slow ramp of the rail, read at the comparator's output."""
+    """Falling and rising thresholds from the slow ramp of the rail, read at the comparator's output.
+
+    The search powers up and holds the rail at its top before the ramp, so the levels are read
+    only after the rail first leaves its top."""
     table = read_table(Path(folder) / "search.txt")
     time, rail, good = column(table, "time"), column(table, "rail"), column(table, "good")
-    if good[0] < 0.5 * rail[0]:
-        raise MeasureError("the comparator reports a low rail at the start of the search")
-    falls = relative_crossings(time, good, rail, 0.5, "fall")
+    top = max(rail) - 1e-3
+    reached = next(index for index, value in enumerate(rail) if value >= top)
+    leaving = next((index for index in range(reached, len(rail)) if rail[index] < top), None)
+    if leaving is None:
+        raise MeasureError("the search's rail never leaves its top")
+    if good[leaving] < 0.5 * rail[leaving]:
+        raise MeasureError("the comparator reports a low rail when the search's ramp starts")
+    start = time[leaving]
+    falls = [point for point in relative_crossings(time, good, rail, 0.5, "fall") if point >= start]
     if not falls:
         raise NoCrossing("the comparator never falls in the search")
     rises = [point for point in relative_crossings(time, good, rail, 0.5, "rise") if point > falls[0]]

@@ -5,7 +5,6 @@
 .include benches/monitor.inc
 .include benches/search.inc
 .param tramp=10u
-.param rail_start=0
 .csparam ramp_time={tramp}
 .csparam quiet_from={tramp+16u}
 .csparam quiet_to={tramp+20u}

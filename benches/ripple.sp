@@ -3,22 +3,25 @@
 .include benches/supply_path.inc
 .include benches/inverter_bank.inc
 .include benches/monitor.inc
-.param ripple_amplitude=0
-.param rail_start=1.10
-.csparam quiet_from=0.2u
-.csparam quiet_to=0.95u
-.save v(ramp) v(vmon) v(rst_n) i(Vbank_sense)
+.param ripple_amplitude=0 bank_start=28u
+.csparam quiet_from=28.3u
+.csparam quiet_to=29.9u
+.save v(ramp) v(vmon) v(rst_n) v(stop_flag) i(Vbank_sense)
 
 * Ramp and ripple in series ahead of the board resistance
-Vramp ramp 0 PWL(0 1.10 1u 1.10 51u 0.95 54u 0.95)
-Vripple src ramp SIN(0 {ripple_amplitude} 10MEG)
+* Power-up to 1.10 V, with the bank and the ripple from 28 us, then the ramp at 30 us
+Vramp ramp 0 PWL(0 0 10u 1.10 30u 1.10 80u 0.95 84u 0.95)
+Vripple src ramp SIN(0 {ripple_amplitude} 10MEG 28u)
+
+* Flag an assertion once the ramp runs, to stop the run there
+Bstop stop_flag 0 V = u(time-30u)*u(0.3-v(rst_n))
 
 * Clean ramp with the bank switching
 * Stop each run soon after reset asserts, because only the trip level is measured. The raw points
 * are written, because linearize would pad a stopped run with zeros.
 .control
-stop when v(rst_n) < 0.3
-tran 2n 54u
+stop when v(stop_flag) > 0.5
+tran 10n 84u
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)
@@ -30,8 +33,8 @@ wrdata clean.txt ramp rail rst
 .control
 alterparam ripple_amplitude=0.05
 reset
-stop when v(rst_n) < 0.3
-tran 2n 54u
+stop when v(stop_flag) > 0.5
+tran 10n 84u
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)
@@ -40,8 +43,8 @@ wrdata rippled.txt ramp rail rst
 alterparam ripple_amplitude=0
 alterparam bank_on=0
 reset
-stop when v(rst_n) < 0.3
-tran 2n 54u
+stop when v(stop_flag) > 0.5
+tran 10n 84u
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)

@@ -142,26 +142,66 @@ Benches
 Solver time
    The first whole-monitor transient ran at about 290 s per simulated microsecond, almost all of it
    in the sparse matrix factorisation of about 2000 equations. KLU (``options = "klu"`` in the
-   sign-off configuration) brings it to about 17 s per microsecond at tt. The bank and its supply
-   path keep the time step near 0.3 ns throughout, so the cost scales with the simulated time. A reltol
-   of 2e-3 for the transient alone saved about a fifth, but the transient's own operating point
-   then failed at ff_hot, so the default is kept. A damped package model or a sine clock saved less
-   and was not kept. The 144 separate npn13G2 instances cost about a third of every time step.
+   sign-off configuration) brought it to about 17 s per microsecond at tt. A reltol of 2e-3 for the
+   transient alone saved about a fifth, but the transient's own operating point then failed at
+   ff_hot, so the default is kept. A damped package model or a sine clock saved less and was not
+   kept. The 144 separate npn13G2 instances cost about a third of every time step.
 
-DC sweeps that restart
-   Each ``dc`` command solves its first point afresh, so a sweep down from the top could start in a
-   state the monitor never reaches from a power-up. The rail now comes from a behavioural source
-   in the bench, driven by one sweep that runs up, down and up again, so every point starts from
-   the previous one.
+Bank clock and time step
+   After each bank edge the package inductance rings against the decoupling for about 40 ns, and
+   the solver follows it at about 0.17 ns a step, so the cost of a run scales with the number of
+   edges. In 2 us at tt the whole-monitor deck took 11,609 time points with the bank at 50 MHz,
+   8,174 at 12.5 MHz, 5,366 at 6.25 MHz and 3,806 at 4 MHz, while the bounce at the monitor's pin
+   stayed at 116 mV peak to peak in all four, because every edge rings out before the next. The
+   bank now runs at 6.25 MHz, whose 160 ns period is no multiple of the ripple's 100 ns or the
+   dips' 500 ns. Two against sixteen unit bipolars cut a point's cost by a third, but the
+   threshold's mismatch budget needs 16 against 128, so the arrays are kept.
 
-DC sweeps inside the transient benches
-   With the supply path and the bank in the circuit, the same sweep at tt jumped at the rising
-   threshold into a state in which the reference is overdriven (vref near 0.9 times the rail) and
-   stayed there, so no falling threshold was found. A switch that is closed only in DC now ties the
-   monitor's pin to the swept source, so the sweep sees the monitor as the dc bench does. At
-   ff_hot the sweep still stops at the rising threshold ("timestep too small" in branch A's
-   npn13G2), so the transient benches that need a threshold give no figure at ff_hot. This is
-   open.
+Operating point by the transient fallback
+   The whole deck's operating point failed (dynamic and true gmin stepping, then source stepping)
+   and ngspice fell back on a transient from zero, although the monitor alone and the bank alone
+   each converged. Nodesets at the run's first rail on the package pad, both branches of the rail,
+   the monitor's pin, good, ready and RST_N, and 0.65 V on vref, make it converge directly. With
+   the rail nodes and vref alone it still failed at tt and 70 C.
+
+Thresholds inside the transient benches
+   The DC sweep inside the transient decks stopped at ff_hot at the rising threshold. Where Newton
+   cannot follow a latch past its trip point, ngspice restarts the whole circuit from zero with the
+   rail at its full value, and with the package inductance and about 190 pF of decoupling in the
+   circuit that step does not solve, with the bank in the circuit or not. The transient decks now
+   find their thresholds on a slow ramp of the rail with the bank stopped, read at the
+   comparator's output. Its lag was measured at tt against the DC sweep (1.0163 V and 1.0508 V,
+   without mismatch): at 2 mV/us the falling level read 7.5 mV low and the rising one 6.8 mV high,
+   at 0.5 mV/us 2.7 mV low and 2.4 mV high. 0.5 mV/us is used. On the 100 us power-up ramp the
+   rising lag moves the crossing by about 0.2 us.
+
+A stopped clock still cuts the time step
+   With the bank's clock at zero amplitude a flat 10 us took 2,214 time points, because every
+   corner of the pulse source is a breakpoint after which the step starts small again. The stopped
+   clock's period is now 1 s, and the same 10 us take 135 points.
+
+Parameters in expressions
+   ngspice garbled a parameter in braces inside a B-source expression (the rail read 1.05 V where
+   1.2 V was set), and a nodeset line with several braced values failed to parse. The search's
+   selector is a DC source read by the B-source, and every nodeset sits on its own line.
+
+DC sweep of the rail
+   The sweep of 0.5 mV steps up, down and up again took 52 s at tt. The sweep now starts at the
+   corner's rail, from an operating point held in the reference's normal state by the nodesets,
+   runs down to 0.4 V and back, and steps 0.5 mV only between 0.95 V and 1.13 V (2 mV below, 5 mV
+   above), which takes about 10 s. Starting at the top also leaves out the first crossing of the
+   rising threshold.
+
+Trip points in the DC sweep (open)
+   At a trip point the latch has no nearby solution, and Newton can only follow it with gmin
+   stepping. Where that fails, source stepping and the transient fallback solve the monitor afresh
+   at that rail, as a power-up would, and 18 of 20 tt samples stopped at the rising threshold when
+   the rail was a plain function of the sweep, because source stepping then left the rail at its
+   full value. The rail is now scaled by a source, so source stepping ramps it from 0 V, and every
+   sample tried solved. A fresh solution can place a threshold a few millivolts from the end of the
+   branch (tt without mismatch: 1.0163 V and 1.0508 V by continuation, 1.0188 V and 1.0538 V with
+   the restarts), and signoff notes the transient fallback for the dc bench. This is listed in
+   ``signoff/pending``.
 
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input
@@ -181,6 +221,6 @@ Planted fault read as an error
    missing or garbled file still fails.
 
 Ripple runs padded with zeros
-   The ripple runs stop soon after reset asserts, and ``linearize`` filled the rest of the 56 us
+   The ripple runs stop soon after reset asserts, and ``linearize`` filled the rest of the run
    with zeros, so one trip level read 0 V and the shift read about 1 V. The bench now writes the
    raw points.

@@ -88,6 +88,49 @@ First review of the plan
 Second review of the plan
 -------------------------
 
+The cases of this review are lettered, because its numbers repeated those of the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A
+     - After a short interruption (1.2 V to 0 V in 100 ns, 1 us off, back in 10 us) the charge
+       left on the filter capacitor and on ready's delay capacitor can release RST_N at a 0.4 V
+       rail.
+     - Serious
+     - The filter's last gate holds its output low while ready is low, with long-L devices that
+       still conduct at a 0.3 V rail, so leftover charge on the filter capacitor cannot release
+       reset. A PMOS gated by the rail drains ready's delay capacitor while the rail is down.
+     - Rows ``interrupt_hold`` (1 us at 0 V, every corner) and ``interrupt_hold_long`` (10 us at
+       0 V, tt), read at the end of the function bench; bench ``flt_interrupt`` on the filter and
+       output alone.
+   * - B
+     - A resistor-only state of the Banba core, with both core nodes near 0.3 V, could survive
+       start-up under an adverse amplifier offset, and ready would then release reset.
+     - Serious
+     - Start-up senses the bipolars' own current on node a, and ready senses a replica branch whose
+       bipolars carry a copy of the core current, so neither lets go until the bipolars conduct.
+     - The power-up ramps of the por and function benches. The runs with the amplifier's offset
+       forced to plus and minus 3 sigma are not built yet and are listed in ``signoff/pending``.
+   * - C
+     - The inverter bank had no minimum strength, so the transient rows could pass on a quiet
+       rail.
+     - Serious
+     - Every transient bench prints the bounce at the monitor's pin and the bank's peak current,
+       and a row of the project's own holds the bounce to at least 50 mV peak to peak at every
+       corner.
+     - Rows ``bounce_dips``, ``bounce_brownout``, ``bounce_por``, ``bounce_ripple``,
+       ``bounce_idd`` and ``bounce_function``.
+
+Review of the first cut
+-----------------------
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -98,30 +141,106 @@ Second review of the plan
      - Fix, or reason for none
      - Covered by
    * - 10
-     - After a short interruption (1.2 V to 0 V in 100 ns, 1 us off, back in 10 us) the charge
-       left on the filter capacitor and on ready's delay capacitor can release RST_N at a 0.4 V
-       rail.
+     - The reference amplifier's 32 um2 input pair gives about 10 mV of threshold sigma at the
+       rail, so mean plus 3 sigma at ss_cold nears the window's edge.
      - Serious
-     - The filter's last gate holds its output low while ready is low, with long-L devices that
-       still conduct at a 0.3 V rail, so leftover charge on the filter capacitor cannot release
-       reset. A PMOS gated by the rail drains ready's delay capacitor while the rail is down.
-     - Rows ``interrupt_hold`` (1 us at 0 V, every corner) and ``interrupt_hold_long`` (10 us at
-       0 V, tt) on the whole monitor; bench ``flt_interrupt`` on the filter and output alone.
+     - Not answered yet. The larger amplifier devices and the 3 sigma row come with the
+       reference's redesign.
+     - Listed in ``signoff/pending`` (``threshold_3sigma``).
    * - 11
-     - A resistor-only state of the Banba core, with both core nodes near 0.3 V, could survive
-       start-up under an adverse amplifier offset, and ready would then release reset.
+     - With mismatch, RST_N rises between 0.56 V and 0.64 V of rail in the DC sweep at ff_hot,
+       where ready is up but vref lies below the tap.
      - Serious
-     - Start-up senses the bipolars' own current on node a, and ready senses a replica branch whose
-       bipolars carry a copy of the core current, so neither lets go until the bipolars conduct.
-     - The DC sweeps of the ``dc`` bench (up, down and up again, 20 samples at every corner)
-       pass through the low-rail states. The start-up and por benches with the amplifier's offset
-       forced to plus and minus 3 sigma are not built yet and are listed in ``signoff/pending``.
+     - Not answered yet.
+     - Listed in ``signoff/pending`` (``low_rail_rows``).
    * - 12
-     - The inverter bank had no minimum strength, so the transient rows could pass on a quiet
-       rail.
+     - The start-up kick drives vref towards the rail at the end of a 10 us ramp, and a second,
+       overdriven DC state exists.
      - Serious
-     - Every transient bench prints the bounce at the monitor's pin and the bank's peak current,
-       and a row of the project's own holds the bounce to at least 50 mV peak to peak at every
-       corner.
-     - Rows ``bounce_dips``, ``bounce_brownout``, ``bounce_por``, ``bounce_ripple``,
-       ``bounce_idd``, ``bounce_function`` and ``bounce_startup``.
+     - Not answered yet.
+     - Row ``ref_startup`` (missed at 10 us, listed); ``reference_overdrive`` in
+       ``signoff/pending``.
+   * - 13
+     - A dead monitor (reference never started, comparator stuck high) passed the dips bench with
+       0 trips, and the ripple bench never checked that its second run carried the ripple.
+     - Serious
+     - After the 100th dip the dips bench ramps to 0.95 V in 1 us and counts the assertions
+       within 5 us of the falling crossing. The ripple bench prints the peak-to-peak of the
+       rippled rail less the clean one at the monitor's pin before the trip.
+     - Rows ``dips_final_assert`` (exactly one) and ``ripple_present`` (90 mV or more) at every
+       corner; known-answer tests ``test_dips_dead_monitor_has_no_final_assert`` and
+       ``test_ripple_absent_from_the_rippled_run``.
+   * - 14
+     - At ff_hot the DC sweeps inside the transient benches stopped at the rising threshold and
+       the ripple bench's operating point failed, so those benches printed nothing there.
+     - Serious
+     - The transient benches find their thresholds on a slow ramp of the rail with the bank
+       stopped, which has no trip point to jump, and every operating point starts from nodesets
+       on the rail, vref, good, ready and RST_N.
+     - Every row at every corner in CI. The dc bench's own sweep still restarts at some trip
+       points (``dc_trip_restart`` in ``signoff/pending``).
+   * - 15
+     - CI took about 88 minutes on 8 cores, so it could not land within 120 minutes on 2 cores.
+     - Moderate
+     - The bank runs at 6.25 MHz, the interruption rides on the function bench and the
+       reference's start-up on the por bench, the windows are as short as the figures allow, and
+       the DC sweep steps finely only near the levels.
+     - CI's wall time and each bench's CPU time in the README.
+   * - 16
+     - The comparator's latch kicks back into vref through the input pair's gate-drain
+       capacitance.
+     - Risk at layout
+     - Not answered yet; it comes with the drawn core.
+     - Listed under ``layout`` in ``signoff/pending``.
+   * - 17
+     - vref carried 26 to 37 mV of the bank's bounce, and no row compared the threshold under the
+       bank with the threshold on a quiet rail.
+     - Serious
+     - A row of the project's own compares the ripple bench's clean trip level with the same ramp
+       with the bank stopped. The filter in vref's path comes with the reference's redesign.
+     - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints vref's
+       peak-to-peak at the bank's clock once settled (``vref_pp_mv``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - A replica on the mirror's gate line cannot see the amplifier's floor at ss_cold, so ready
+       stays high while vref meets the tap.
+     - Serious
+     - Not answered yet.
+     - Listed in ``signoff/pending`` (``ready_regulation``).
+   * - 19
+     - Shorter decks alone cannot bring the transients under 240 CPU minutes at the first cut's
+       cost per point.
+     - Serious
+     - The bank's clock went from 50 MHz to 6.25 MHz, which cut the time points of a 2 us window
+       from 11,609 to 5,366 with the bounce unchanged. Fewer unit bipolars were not used, because
+       2 against 16 units would break the threshold's mismatch budget.
+     - Each bench's CPU time and the sum in the README.
+   * - 20
+     - Larger amplifier inputs load nodes a and b and cut the loop's phase margin.
+     - Serious
+     - Not answered yet; it comes with the larger devices of case 10.
+     - Row ``ref_phase_margin`` at every corner.
+   * - 21
+     - A 3 sigma row estimated from 20 samples flips with the draw.
+     - Moderate
+     - Not answered yet.
+     - Listed in ``signoff/pending`` (``threshold_3sigma``).
+   * - 22
+     - The start-up error compared vref with its value only a few microseconds after the ramp,
+       so a slow settling could read small.
+     - Moderate
+     - The por bench takes the settled value 20 us after the ramp's end, and averages both values
+       over two whole periods of the bank's clock.
+     - Row ``ref_startup`` at both ramps and every corner.

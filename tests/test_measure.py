@@ -240,6 +240,28 @@ def test_search_takes_the_first_fall_and_the_first_rise_after_it(tmp_path):
     assert levels["vth_rise_v"] == pytest.approx(RISE, abs=1e-4)
 
 
+def test_search_skips_the_power_up(tmp_path):
+    print("checking that the search reads its levels only after the rail leaves its top")
+    rows = []
+    for step in range(1451):
+        time = step * 0.1e-6
+        if time <= 10e-6:
+            rail = 1.2 * time / 10e-6
+        elif time <= 25e-6:
+            rail = 1.2
+        elif time <= 85e-6:
+            rail = 1.2 - 5e3 * (time - 25e-6)
+        else:
+            rail = 0.9 + 5e3 * (time - 85e-6)
+        # A glitch high at 0.5 V during the power-up, then released at 20 us
+        good = 2.0e-6 <= time <= 3.0e-6 or 20e-6 <= time < 61e-6 or time >= 117e-6
+        rows.append((time, rail, rail if good else 0.0))
+    write_table(tmp_path / "search.txt", ["time", "rail", "good"], rows)
+    levels = measure.search_thresholds(tmp_path)
+    assert levels["vth_fall_v"] == pytest.approx(1.02, abs=1e-3)
+    assert levels["vth_rise_v"] == pytest.approx(1.06, abs=1e-3)
+
+
 def test_search_that_never_falls_has_no_crossing(tmp_path):
     print("checking that a comparator stuck high gives no crossing")
     search_file(tmp_path, edges=[])
