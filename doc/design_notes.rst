@@ -73,9 +73,10 @@ vref rises as the rail falls at ss_cold (open)
 
 Ready's falling level at ss_cold and ff_hot (open)
    The replica tracks VBE, while the vref branch needs vref plus the mirror's saturation voltage
-   whatever the temperature. Ready falls at 0.804 V at ss_cold, above the 0.80 V row, and at
-   0.595 V at ff_hot, where vref has already fallen below the tap, so the DC sweep at ff_hot shows
-   RST_N high between 0.62 V and 0.68 V. A replica of the vref branch itself is the next step.
+   whatever the temperature. In the CI run of 2026-12-24 ready falls at 0.813 V at ss_cold, above
+   the 0.80 V row, and at 0.571 V at ff_hot, where vref has already fallen below the tap, so the DC
+   sweep at ff_hot without mismatch shows RST_N high between 0.57 V and 0.64 V. A replica of the
+   vref branch itself is the next step.
 
 Comparator
 ----------
@@ -158,11 +159,14 @@ Bank clock and time step
    threshold's mismatch budget needs 16 against 128, so the arrays are kept.
 
 Operating point by the transient fallback
-   The whole deck's operating point failed (dynamic and true gmin stepping, then source stepping)
-   and ngspice fell back on a transient from zero, although the monitor alone and the bank alone
-   each converged. Nodesets at the run's first rail on the package pad, both branches of the rail,
-   the monitor's pin, good, ready and RST_N, and 0.65 V on vref, make it converge directly. With
-   the rail nodes and vref alone it still failed at tt and 70 C.
+   The whole deck's operating point at a 1.1 V to 1.32 V rail failed (dynamic and true gmin
+   stepping, then source stepping) and ngspice fell back on a transient from zero, although the
+   monitor alone and the bank alone each converged. Nodesets on the rail, vref, good, ready and
+   RST_N helped at one corner and broke another (with all of them the search's operating point at
+   tt failed, without good, ready and RST_N the one at tt and 70 C). Every transient bench now
+   starts from a 0 V rail, whose operating point is trivial, and powers up to its first level in
+   10 us. The bank starts at 28 us, once reset is released, so the power-up costs few time steps.
+   Only the dc bench keeps nodesets, for its operating point at the top of the sweep.
 
 Thresholds inside the transient benches
    The DC sweep inside the transient decks stopped at ff_hot at the rising threshold. Where Newton
@@ -197,8 +201,8 @@ Trip points in the DC sweep (open)
    stepping. Where that fails, source stepping and the transient fallback solve the monitor afresh
    at that rail, as a power-up would, and 18 of 20 tt samples stopped at the rising threshold when
    the rail was a plain function of the sweep, because source stepping then left the rail at its
-   full value. The rail is now scaled by a source, so source stepping ramps it from 0 V, and every
-   sample tried solved. A fresh solution can place a threshold a few millivolts from the end of the
+   full value. The rail is now scaled by a source, so source stepping ramps it from 0 V, and all 60
+   samples of the CI run solve. A fresh solution can place a threshold a few millivolts from the end of the
    branch (tt without mismatch: 1.0163 V and 1.0508 V by continuation, 1.0188 V and 1.0538 V with
    the restarts), and signoff notes the transient fallback for the dc bench. This is listed in
    ``signoff/pending``.
@@ -217,8 +221,9 @@ Measures on a lost vector
 Planted fault read as an error
    With the reset pull-down wired to the output stage's input, RST_N never rises, so the function
    bench found no threshold in its sweep and its measurement stopped with an error. The planted
-   fault then counted as a crash, not a catch. A sweep with no threshold now gives ok = 0, while a
-   missing or garbled file still fails.
+   fault then counted as a crash, not a catch. A search with no threshold now gives ok = 0, while a
+   missing or garbled file still fails. The search reads the comparator's output, so under this
+   fault it finds both levels and the sequence itself gives ok = 0.
 
 Ripple runs padded with zeros
    The ripple runs stop soon after reset asserts, and ``linearize`` filled the rest of the run

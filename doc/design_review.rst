@@ -50,8 +50,8 @@ First review of the plan
      - The dips reach about 0.85 V at the monitor's pin, below the plan's headroom point, so ready
        could drop on every dip.
      - Serious
-     - Ready falls near 0.67 V of rail at tt in the DC sweep, below the dip floor. At ss_cold it
-       falls at 0.804 V, which misses the row by 4 mV and is listed.
+     - Ready falls near 0.72 V of rail at tt in the DC sweep, below the dip floor. At ss_cold it
+       falls at 0.813 V, which misses the row by 13 mV and is listed.
      - Rows ``dip_immunity``, ``ripple_shift`` and ``ready_fall``.
    * - 5
      - npn13G2 mismatch is drawn per instance, so one unit against eight gives about 27 mV of

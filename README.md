@@ -7,8 +7,9 @@ the falling threshold of 1.02 V. Short droop caused by the digital logic beside 
 500 ns) must not trip it, while a real brown-out asserts reset within 5 us.
 
 The monitor is a first cut on transistors (schematic level). Every block exists on the kit's devices, and
-every row of the specification has its bench, but the corners, mismatch, layout, real-number model and
-datasheet are still open. The open items are listed in `signoff/pending`.
+every row of the specification has its bench and a figure at every corner, but the reference's start-up,
+the drawn core, the real-number model and the datasheet are still open. The open items are listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -41,33 +42,34 @@ The npn13G2 pair of the reference is two arrays of separate instances, 16 units 
 ## Results
 
 Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
-run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/bod.toml`, 8 cores), except the
-ripple rows, which come from `signoff sim signoff/bod.toml ripple --corner tt,ss_cold` after the fix
-described in the design notes. The specification's rows are in `signoff/bod.limits.toml`; the project's
-own rows are in `signoff/bod.toml`. A missed or unmeasured row is listed in `signoff/pending`.
+run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/bod.toml`, 8 cores; the run's folder
+also gave `spec/values.csv`). The specification's rows are in `signoff/bod.limits.toml`, and the project's
+own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.003 V to 1.043 V (19 of 20 samples ran) | 1.009 V to 1.051 V | 1.000 V to 1.042 V |
-| Hysteresis (20 samples) | 20 mV to 60 mV | 30.4 mV to 37.6 mV | 26.3 mV to 34.8 mV | 31.3 mV to 40.5 mV |
-| Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.084 V at most | 1.082 V at most |
+| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.002 V to 1.044 V | 1.009 V to 1.050 V | 0.999 V to 1.041 V |
+| Hysteresis (20 samples) | 20 mV to 60 mV | 29.5 mV to 38.0 mV | 26.0 mV to 35.0 mV | 32.5 mV to 40.5 mV |
+| Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.084 V at most | 1.081 V at most |
 | Trips under 100 dips to 0.90 V | 0 | 0 | 0 | 0 |
-| Reset assertion after the falling crossing | at most 5 us | 2.84 us | 3.15 us | no figure (DC sweep stops) |
-| Reset below 0.1 V from a 0.4 V rail, 10 us and 100 us ramps | at most 0.1 V | 1.2 mV, 1.2 mV | 0.5 mV, 0.5 mV | no figure |
-| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 8.76 us, 3.20 us | 12.7 us, 3.62 us | no figure |
-| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.015 mV | 0.081 mV | no figure |
-| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.35 uA at 27 C, 1.45 uA at 70 C (stretch: below 2 uA) | | |
-| Whole sequence (function, ok) | 1 | 1 | 1 | no figure |
+| Assertions after the dips, own row | exactly 1 | 1 | 1 | 1 |
+| Reset assertion after the falling crossing | at most 5 us | 2.83 us | 3.21 us | 2.24 us |
+| Reset below 0.1 V from a 0.4 V rail, 10 us and 100 us ramps | at most 0.1 V | 1.1 mV, 1.2 mV | 0.6 mV, 0.6 mV | 2.0 mV, 2.0 mV |
+| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 8.73 us, 3.01 us | 12.6 us, 3.40 us | 6.37 us, 2.33 us |
+| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.10 mV | 0.08 mV | 0.02 mV |
+| Ripple at the monitor's pin, own row | at least 90 mV | 112 mV | 112 mV | 114 mV |
+| Trip level with the bank against without, own row | within 15 mV | 0.11 mV | 0.10 mV | 0.004 mV |
+| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.34 uA at 27 C, 1.44 uA at 70 C (stretch: below 2 uA) | | |
+| Whole sequence (function, ok) | 1 | 1 | 1 | 1 |
 | Reference loop phase margin | at least 45 deg | 60.0 deg | 49.8 deg | 70.9 deg |
-| Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 410 mV, 6.5 mV | 531 mV, 6.6 mV | 408 mV, 5.0 mV |
-| Reset held after a 1 us interruption, own row | at most 0.1 V | 1.2 mV | 0.5 mV | no figure |
+| Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 470 mV, 6.2 mV | 319 mV, 7.2 mV | 433 mV, 4.3 mV |
+| Reset held after a 1 us interruption, own row | at most 0.1 V | 1.1 mV (1.1 mV after 10 us) | 0.6 mV | 2.0 mV |
+| Rail at which ready falls, own row | at most 0.80 V | 0.647 V | 0.813 V | 0.571 V |
 | Ready's delay, own row | at least 3 us | 5.8 us | 11.7 us | 4.7 us |
 | Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 21.1 mV | 0 mV |
 
-At ff_hot the benches that need a threshold give no figure, because their DC sweep stops at the rising
-threshold (see the design notes). The falling threshold at tt is 1.018 V with 34.4 mV of hysteresis
-without mismatch (`signoff sim signoff/bod.toml dc --corner tt --samples 0`), and the DC sweep is
-plotted below.
+The falling threshold at tt is 1.018 V with 34.0 mV of hysteresis without mismatch, and the 20 samples
+at each corner have a sigma near 12 mV. The DC sweep at tt is plotted below, from the same run.
 
 ![DC sweep at tt](doc/dc_sweep_tt.png)
 
@@ -81,16 +83,46 @@ from the 100 um transmission-line example) and 19.8 pF of cap_cmim decoupling wi
 resistance (scaled from the 170 fF MIM example). The exact snp2le commands are written in the include.
 
 A bank of sg13g2 inverters (`benches/inverter_bank.inc`) sits on its own 200 um branch of the rail with
-173 pF of its own decoupling, and shares the package pin and inductance with the monitor. A 50 MHz bench
+173 pF of its own decoupling, and shares the package pin and inductance with the monitor. A 6.25 MHz bench
 clock with 100 ps edges drives it through 50 Ohm and an sg13g2_buf_8, and eight sg13g2_inv_16 switch 2.4 pF
-of cap_cmim each. RST_N drives an sg13g2_buf_1 and 200 fF of wire. Every transient bench prints the bank's
-peak current and the bounce at the monitor's pin, and a row holds the bounce to at least 50 mV peak to peak.
-In the CI run the bank's peak current was 27 mA at tt, 19 mA at ss_cold and 29 to 40 mA at ff_hot, and
-the bounce at the monitor's pin was 94 mV to 115 mV peak to peak at tt, 67 mV to 89 mV at ss_cold and
-135 mV to 172 mV at ff_hot.
+of cap_cmim each. Each edge rings the package against the decoupling for about 40 ns, so every edge
+gives the same bounce as at 50 MHz, while the simulation time scales with the number of edges (see the
+design notes). RST_N drives an sg13g2_buf_1 and 200 fF of wire. Every transient bench prints the bank's
+peak current and the bounce at the monitor's pin, and a row holds the bounce to at least 50 mV peak to
+peak. In the CI run the bank's peak current was 21 mA to 27 mA at tt, 17 mA to 22 mA at ss_cold and
+26 mA to 41 mA at ff_hot, and the bounce at the monitor's pin was 94 mV to 116 mV at tt, 72 mV to 96 mV
+at ss_cold and 115 mV to 160 mV at ff_hot.
 
-Benches that need a threshold find it with their own DC sweep of the rail (`benches/sweep.ctl`), which
-runs up, down and up again in one continuous sweep so that each point starts from the previous one.
+Every transient bench starts from a 0 V rail and powers up, because the operating point of the whole
+circuit at a high rail needed ngspice's transient fallback. The dips, brownout, ripple and idd benches
+reach their first level in 10 us and start the bank at 28 us, once reset is released. A transient bench
+that needs a threshold finds it in its own run first: the rail powers up with the bank stopped and then
+ramps down through the falling threshold and back up at 0.5 mV/us, read at the comparator's output
+(`benches/search.inc`). This lags the DC sweep by about 3 mV. The dc bench sweeps the rail in DC from
+the corner's rail down to 0.4 V and back in one continuous sweep.
+
+## Simulation time
+
+The CI run's simulations took 146 minutes in all, summed over the wall time of each run while eight
+ran at once, and the whole `.ci/run` took about 37 minutes on 8 cores. That is within the 240 CPU
+minutes that a 2-core machine allows in CI's 120 minutes, but above the 30 minutes aimed at on 8 cores.
+
+| Bench | Runs | Time in all | Longest run |
+|---|---|---|---|
+| dc | 63 | 921 s | 33 s |
+| dips | 3 | 1,433 s | 499 s (ff_hot) |
+| brownout | 3 | 255 s | 90 s (ff_hot) |
+| por | 6 | 2,422 s | 657 s (ff_hot, 100 us ramp) |
+| ripple | 3 | 1,291 s | 457 s (tt) |
+| idd | 4 | 377 s | 105 s (tt) |
+| function | 4 | 2,046 s | 556 s (ff_hot) |
+| loop, bg_dc | 6 | 20 s | 4 s |
+| planted fault (function at tt) | 1 | 523 s | 523 s |
+
+The slowest run is the por bench's 100 us ramp at ff_hot. The por bench records ngspice's CPU time per
+simulated microsecond of its run, 4.9 s at tt on the 100 us ramp and 5.2 s on the 10 us ramp,
+with eight runs sharing the machine. Each transient run is still well over the 5 CPU minutes aimed at,
+which is listed in `signoff/pending`.
 
 ## Commands
 
@@ -110,19 +142,7 @@ The block benches in `benches/blocks/` (comparator trip points and delay, divide
 train, output at a low rail, filter interruption, reference temperature drift) have no rows, so
 `signoff run` does not run them. Run one with `signoff sim signoff/bod.toml BENCH --corner tt`.
 
-CI's one run on a clean clone took about 88 minutes on 8 cores, well over the 30 minutes aimed at, because every
-transient simulates the 50 MHz bank with a time step near 0.3 ns. The slowest runs were the 100 us por
-and startup ramps (about 1,500 s of ngspice time each). The por bench records the CPU time per simulated
-microsecond: 15.3 s at tt on the 10 us ramp and 12.7 s on the 100 us ramp, so each transient run takes
-well over the 5 CPU minutes aimed at.
-
-That CI run ended SIGNOFF FAIL, for two reasons that were mended afterwards without a second whole run:
-`signoff/pending` did not yet list the rows that the run missed, and the planted fault made the function
-bench's measurement stop with an error (no threshold in its sweep) instead of printing ok = 0. The
-measurement now prints ok = 0 in that case, which was checked by running it again on that run's folder
-for the planted fault (ok = 0) and for the clean circuit (ok = 1).
-
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
+- `doc/design_review.rst`: the review of the plan and of the first cut, each case with its fix and the run that covers it.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
