@@ -202,10 +202,12 @@ Trip points in the DC sweep (open)
    at that rail, as a power-up would, and 18 of 20 tt samples stopped at the rising threshold when
    the rail was a plain function of the sweep, because source stepping then left the rail at its
    full value. The rail is now scaled by a source, so source stepping ramps it from 0 V, and all 60
-   samples of the CI run solve. A fresh solution can place a threshold a few millivolts from the end of the
-   branch (tt without mismatch: 1.0163 V and 1.0508 V by continuation, 1.0188 V and 1.0538 V with
-   the restarts), and signoff notes the transient fallback for the dc bench. This is listed in
-   ``signoff/pending``.
+   samples of the CI run solve. A fresh solution can place a threshold a few millivolts from the
+   end of the branch (tt without mismatch: 1.0163 V and 1.0508 V by continuation alone, 1.0177 V
+   and 1.0517 V in the CI run, which restarted twice), and signoff notes the transient fallback
+   for the dc bench. Raising ``itl2`` from
+   200 to 1000 at tt sample 10 cut its restarts from three to one and moved its falling threshold by
+   2 mV, but did not remove them. This is listed in ``signoff/pending``.
 
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input

@@ -42,8 +42,8 @@ The npn13G2 pair of the reference is two arrays of separate instances, 16 units 
 ## Results
 
 Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
-run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/bod.toml`, 8 cores; the run's folder
-also gave `spec/values.csv`). The specification's rows are in `signoff/bod.limits.toml`, and the project's
+run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/bod.toml`, 8 cores), read from the
+run's `spec/values.csv` and its bench logs. The specification's rows are in `signoff/bod.limits.toml`, and the project's
 own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -103,26 +103,29 @@ the corner's rail down to 0.4 V and back in one continuous sweep.
 
 ## Simulation time
 
-The CI run's simulations took 146 minutes in all, summed over the wall time of each run while eight
-ran at once, and the whole `.ci/run` took about 37 minutes on 8 cores. That is within the 240 CPU
-minutes that a 2-core machine allows in CI's 120 minutes, but above the 30 minutes aimed at on 8 cores.
+The last `.ci/run` on a clean clone (2026-12-24, 8 cores) took 1,949 s of wall time and 9,860 s of user
+CPU time (164 minutes) with 37 s of system time, as `.ci/run` prints. That is within the 240 CPU minutes
+that a 2-core machine allows in CI's 120 minutes, but above the 30 minutes aimed at on 8 cores. The
+figures in the results table are identical in that run and in the one before it. The table below sums the
+wall time of each bench's runs in that CI run, while eight ran at once.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| dc | 63 | 921 s | 33 s |
-| dips | 3 | 1,433 s | 499 s (ff_hot) |
-| brownout | 3 | 255 s | 90 s (ff_hot) |
-| por | 6 | 2,422 s | 657 s (ff_hot, 100 us ramp) |
-| ripple | 3 | 1,291 s | 457 s (tt) |
-| idd | 4 | 377 s | 105 s (tt) |
-| function | 4 | 2,046 s | 556 s (ff_hot) |
-| loop, bg_dc | 6 | 20 s | 4 s |
-| planted fault (function at tt) | 1 | 523 s | 523 s |
+| dc | 63 | 1,116 s | 36 s |
+| dips | 3 | 1,476 s | 532 s (ff_hot) |
+| brownout | 3 | 316 s | 113 s (ff_hot) |
+| por | 6 | 2,471 s | 694 s (ff_hot, 100 us ramp) |
+| ripple | 3 | 1,405 s | 518 s (ff_hot) |
+| idd | 4 | 450 s | 129 s (ff_hot) |
+| function | 4 | 2,283 s | 608 s (ff_hot) |
+| loop, bg_dc | 6 | 24 s | 6 s |
+| planted fault (function at tt) | 1 | 518 s | 518 s |
+| Sum | 93 | 10,059 s | |
 
 The slowest run is the por bench's 100 us ramp at ff_hot. The por bench records ngspice's CPU time per
-simulated microsecond of its run, 4.9 s at tt on the 100 us ramp and 5.2 s on the 10 us ramp,
-with eight runs sharing the machine. Each transient run is still well over the 5 CPU minutes aimed at,
-which is listed in `signoff/pending`.
+simulated microsecond of its run, 4.7 s at tt on the 100 us ramp and 6.0 s on the 10 us ramp, with eight
+runs sharing the machine. Each transient run is still well over the 5 CPU minutes aimed at, which is
+listed in `signoff/pending`.
 
 ## Commands
 
@@ -130,7 +133,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with pytest and
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the function bench at tt through `signoff sim` and prints its figures |
+| `make demo` | Runs the function bench at tt through `signoff sim` and prints its figures (about 9 minutes) |
 | `make test` | Runs the unit tests and then `signoff run signoff/bod.toml` whole, as CI does |
 | `make supply` | Regenerates the supply path from snp2le |
 | `make npn` | Regenerates the npn13G2 arrays |
