@@ -107,6 +107,22 @@ def value_at(x, y, point):
     return y[-1]
 
 
+def values_at(x, y, points):
+    """Linear interpolation of y at each of points, in one pass where points rise."""
+    found, index = [], 1
+    for point in points:
+        if not x[0] <= point <= x[-1]:
+            raise MeasureError(f"{point:g} lies outside the waveform ({x[0]:g} to {x[-1]:g})")
+        if point < x[index - 1]:
+            index = 1
+        while index < len(x) - 1 and x[index] < point:
+            index += 1
+        span = x[index] - x[index - 1]
+        share = 0.0 if span == 0 else (point - x[index - 1]) / span
+        found.append(y[index - 1] + share * (y[index] - y[index - 1]))
+    return found
+
+
 def window(x, y, start, stop):
     """Samples of y with start <= x <= stop."""
     picked = [value for position, value in zip(x, y) if start <= position <= stop]
@@ -349,10 +365,10 @@ def figures_ripple(folder):
     quiet = trip_level(read_table(folder / "quiet.txt"))[0]
 
     # Ripple that reached the monitor's pin: the rippled rail less the clean one, before either trip
-    clean_time, clean_rail = column(clean_table, "time"), column(clean_table, "rail")
-    difference = [rail - value_at(clean_time, clean_rail, point)
-                  for point, rail in zip(column(rippled_table, "time"), column(rippled_table, "rail"))
-                  if ramp_start <= point <= min(clean_trip, rippled_trip)]
+    pairs = [(point, rail) for point, rail in zip(column(rippled_table, "time"), column(rippled_table, "rail"))
+             if ramp_start <= point <= min(clean_trip, rippled_trip)]
+    clean_rail = values_at(column(clean_table, "time"), column(clean_table, "rail"), [point for point, _ in pairs])
+    difference = [rail - clean for (_, rail), clean in zip(pairs, clean_rail)]
     if len(difference) < 2:
         raise MeasureError("no rippled samples between the ramp's start and the trip")
     figures = {"shift_mv": abs(rippled - clean) * 1e3, "bank_shift_mv": abs(clean - quiet) * 1e3,

@@ -129,6 +129,17 @@ def test_relative_crossing_follows_the_rail():
     assert measure.relative_crossings(time, signal, rail, 0.5, "rise") == pytest.approx([1.5])
 
 
+def test_values_at_agree_with_value_at():
+    x = [0.0, 1.0, 2.0, 4.0]
+    y = [0.0, 2.0, -1.0, 3.0]
+    points = [0.0, 0.5, 1.5, 3.0, 4.0, 0.25]
+    print("checking the one-pass interpolation against the single-point one")
+    assert measure.values_at(x, y, points) == pytest.approx([measure.value_at(x, y, point) for point in points])
+    assert measure.values_at(x, y, [0.5, 3.0]) == pytest.approx([1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.values_at(x, y, [1.0, 5.0])
+
+
 def test_value_outside_the_waveform_fails():
     print("checking that interpolation outside the waveform fails")
     with pytest.raises(measure.MeasureError):
