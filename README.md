@@ -103,27 +103,27 @@ the corner's rail down to 0.4 V and back in one continuous sweep.
 
 ## Simulation time
 
-The last `.ci/run` on a clean clone (2026-12-24, 8 cores) took 1,949 s of wall time and 9,860 s of user
-CPU time (164 minutes) with 37 s of system time, as `.ci/run` prints. That is within the 240 CPU minutes
+The last `.ci/run` on a clean clone (2026-12-24, 8 cores) took 1,921 s of wall time and 9,520 s of user
+CPU time (159 minutes) with 34 s of system time, as `.ci/run` prints. That is within the 240 CPU minutes
 that a 2-core machine allows in CI's 120 minutes, but above the 30 minutes aimed at on 8 cores. The
-figures in the results table are identical in that run and in the one before it. The table below sums the
+figures in the results table are identical in that run and in the two before it. The table below sums the
 wall time of each bench's runs in that CI run, while eight ran at once.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| dc | 63 | 1,116 s | 36 s |
-| dips | 3 | 1,476 s | 532 s (ff_hot) |
-| brownout | 3 | 316 s | 113 s (ff_hot) |
-| por | 6 | 2,471 s | 694 s (ff_hot, 100 us ramp) |
-| ripple | 3 | 1,405 s | 518 s (ff_hot) |
-| idd | 4 | 450 s | 129 s (ff_hot) |
-| function | 4 | 2,283 s | 608 s (ff_hot) |
-| loop, bg_dc | 6 | 24 s | 6 s |
-| planted fault (function at tt) | 1 | 518 s | 518 s |
-| Sum | 93 | 10,059 s | |
+| dc | 63 | 976 s | 37 s |
+| dips | 3 | 1,409 s | 490 s (ff_hot) |
+| brownout | 3 | 293 s | 103 s (ff_hot) |
+| por | 6 | 2,395 s | 658 s (ff_hot, 100 us ramp) |
+| ripple | 3 | 1,279 s | 471 s (ff_hot) |
+| idd | 4 | 369 s | 104 s (tt, 70 C) |
+| function | 4 | 2,252 s | 599 s (ff_hot) |
+| loop, bg_dc | 6 | 22 s | 5 s |
+| planted fault (function at tt) | 1 | 542 s | 542 s |
+| Sum | 93 | 9,537 s | |
 
 The slowest run is the por bench's 100 us ramp at ff_hot. The por bench records ngspice's CPU time per
-simulated microsecond of its run, 4.7 s at tt on the 100 us ramp and 6.0 s on the 10 us ramp, with eight
+simulated microsecond of its run, 4.6 s at tt on the 100 us ramp and 5.8 s on the 10 us ramp, with eight
 runs sharing the machine. Each transient run is still well over the 5 CPU minutes aimed at, which is
 listed in `signoff/pending`.
 
