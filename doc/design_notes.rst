@@ -154,8 +154,11 @@ Bank clock and time step
    edges. In 2 us at tt the whole-monitor deck took 11,609 time points with the bank at 50 MHz,
    8,174 at 12.5 MHz, 5,366 at 6.25 MHz and 3,806 at 4 MHz, while the bounce at the monitor's pin
    stayed at 116 mV peak to peak in all four, because every edge rings out before the next. The
-   bank now runs at 6.25 MHz, whose 160 ns period is no multiple of the ripple's 100 ns or the
-   dips' 500 ns. Two against sixteen unit bipolars cut a point's cost by a third, but the
+   bank ran at 6.25 MHz (160 ns) for the benches issue's first CI run, which took 32 minutes on 8
+   cores. It now runs at 4.17 MHz, whose 240 ns period is no multiple of the ripple's 100 ns or
+   the dips' 500 ns (4 MHz would put every dip at the same phase of the clock). The function bench
+   at tt took 393 s against 568 s at 6.25 MHz, with the same bounce of 116 mV at the monitor's pin,
+   and the idd bench averages over 42 whole periods. Two against sixteen unit bipolars cut a point's cost by a third, but the
    threshold's mismatch budget needs 16 against 128, so the arrays are kept.
 
 Operating point by the transient fallback
