@@ -212,6 +212,21 @@ Trip points in the DC sweep (open)
    200 to 1000 at tt sample 10 cut its restarts from three to one and moved its falling threshold by
    2 mV, but did not remove them. This is listed in ``signoff/pending``.
 
+   Further runs at tt sample 10 traced the restarts to the circuit. The operating point at the top
+   of the sweep itself falls back on the transient, because with the nodesets on vref, good,
+   ready and RST_N alone Newton reaches the reference's overdriven state or a singular matrix.
+   With further nodesets on nodes a, b and the mirror's gate line that operating point converges
+   directly, but the sweep then stops at the rising threshold, where the transient fallback fails
+   too. ``rshunt`` of 10 GOhm or ``gmin`` of 0.1 nS let the sweep pass every trip point without
+   a restart, but they settle in the overdriven state (vref 0.74 V to 0.79 V) and load the
+   divider by 0.5 %, so neither is used. A sweep that starts at 0 V without nodesets restarted as
+   often as today's, and showed RST_N high at rails of 0.64 V to 0.68 V on the way up. On today's
+   deck ``itl2`` of 1000 or 5000 left one restart of three, and a lower ``pivtol`` two. With the
+   further nodesets, raising ``itl2``, ``pivrel``, ``srcsteps`` or ``gminsteps`` or using the
+   Sparse solver did not get the sweep past the rising threshold. The restarts follow from the overdriven state and the low-rail
+   states of ready and RST_N, which the reference's redesign removes, so the item stays open with
+   that work.
+
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input
    pair leaves its common-mode range, its output stays low and the mirror stays wide open. vref is

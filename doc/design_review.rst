@@ -182,7 +182,7 @@ Review of the first cut
    * - 15
      - CI took about 88 minutes on 8 cores, so it could not land within 120 minutes on 2 cores.
      - Moderate
-     - The bank runs at 6.25 MHz, the interruption rides on the function bench and the
+     - The bank runs at 4.17 MHz, the interruption rides on the function bench and the
        reference's start-up on the por bench, the windows are as short as the figures allow, and
        the DC sweep steps finely only near the levels.
      - CI's wall time and each bench's CPU time in the README.
@@ -224,7 +224,8 @@ Review of the revised plan
        cost per point.
      - Serious
      - The bank's clock went from 50 MHz to 6.25 MHz, which cut the time points of a 2 us window
-       from 11,609 to 5,366 with the bounce unchanged. Fewer unit bipolars were not used, because
+       from 11,609 to 5,366 with the bounce unchanged, and then to 4.17 MHz, which cut the function
+       bench at tt from 568 s to 393 s. Fewer unit bipolars were not used, because
        2 against 16 units would break the threshold's mismatch budget.
      - Each bench's CPU time and the sum in the README.
    * - 20
