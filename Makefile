@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bod.toml
 
-.PHONY: demo test unit signoff supply npn clean
+.PHONY: demo test unit signoff mismatch supply npn clean
 
 demo:
 	signoff sim $(CONFIG) function --corner tt
@@ -20,6 +20,14 @@ signoff:
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && exit $$status; exit 1
+
+# 200 mismatch samples of the DC sweep at each corner, outside CI
+mismatch:
+	rm -rf build/mismatch
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) dc --corner $$corner --samples 200 --out build/mismatch/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_cold build/mismatch/ff_hot
 
 supply:
 	$(PYTHON) benches/gen_supply_path.py

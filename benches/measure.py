@@ -241,10 +241,54 @@ def source_crossing(table, name, level, direction, after=0.0):
     return found[0]
 
 
+def crossing_values(table, signal, direction, other):
+    """Rail and the value of other at every crossing of signal through half the rail."""
+    rail, level, values = column(table, "rail"), column(table, signal), column(table, other)
+    found = []
+    for index in range(1, len(rail)):
+        before = level[index - 1] - 0.5 * rail[index - 1]
+        after = level[index] - 0.5 * rail[index]
+        if direction == "rise" and before < 0 <= after or direction == "fall" and before > 0 >= after:
+            share = before / (before - after)
+            found.append((rail[index - 1] + share * (rail[index] - rail[index - 1]),
+                          values[index - 1] + share * (values[index] - values[index - 1])))
+    return found
+
+
+def low_rail_figures(down, up, fall, rise):
+    """Highest RST_N below the thresholds, and every release of RST_N below them."""
+    peak, releases = None, 0
+    for half, threshold in ((down, fall), (up, rise)):
+        rail, rst = column(half, "rail"), column(half, "rst")
+        below = [value for level, value in zip(rail, rst) if level < threshold]
+        if not below:
+            raise MeasureError("the rail sweep has no point below the threshold")
+        peak = max(below) if peak is None else max(peak, max(below))
+        releases += sum(1 for level, _ in crossing_values(half, "rst", "rise", "rail")
+                        if level < threshold)
+    return {"low_rail_rst_v": peak, "low_rail_releases": releases}
+
+
+def ready_margins(down, up, levels):
+    """vref minus the tap where ready falls and where it rises."""
+    margins = {}
+    for half, direction, key in ((down, "fall", "ready_fall_v"), (up, "rise", "ready_rise_v")):
+        half = dict(half)
+        half["margin"] = [vref - tap for vref, tap in zip(column(half, "vref"), column(half, "tap"))]
+        found = crossing_values(half, "ready", direction, "margin")
+        _, margin = min(found, key=lambda pair: abs(pair[0] - levels[key]))
+        margins[key.replace("_v", "_margin_mv")] = margin * 1e3
+    margins["ready_margin_mv"] = min(margins.values())
+    return margins
+
+
 def figures_dc(folder):
     folder = Path(folder)
-    levels = sweep_thresholds(*read_sweep(folder))
+    down, up = read_sweep(folder)
+    levels = sweep_thresholds(down, up)
     levels["hyst_mv"] = (levels["vth_rise_v"] - levels["vth_fall_v"]) * 1e3
+    levels.update(low_rail_figures(down, up, levels["vth_fall_v"], levels["vth_rise_v"]))
+    levels.update(ready_margins(down, up, levels))
     return levels
 
 
@@ -442,8 +486,10 @@ def figures_loop(folder):
     unity = crossings(frequency, gain, 0.0, "fall")
     if not unity:
         raise MeasureError("the loop gain never falls through 0 dB")
+    # Closed-loop settling constant of a loop dominated by one pole
+    settle_us = 1e6 / (2 * math.pi * unity[0])
     return {"pm_deg": 180.0 + value_at(frequency, phase, unity[0]),
-            "ugf_khz": unity[0] / 1e3, "dc_gain_db": gain[0]}
+            "ugf_khz": unity[0] / 1e3, "dc_gain_db": gain[0], "settle_us": settle_us}
 
 
 BENCHES = {

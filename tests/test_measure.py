@@ -319,6 +319,49 @@ def test_dc_thresholds_and_hysteresis(tmp_path):
     assert figures["ready_rise_v"] == pytest.approx(0.8305, abs=1e-4)
 
 
+def test_dc_low_rail_and_ready_margin_known_answer(tmp_path):
+    print("checking the low-rail figures and ready's margin on a clean sweep")
+    sweep_files(tmp_path, FALL, RISE)
+    figures = measure.figures_dc(tmp_path)
+    print("dc figures", figures)
+    assert figures["low_rail_rst_v"] == 0.0
+    assert figures["low_rail_releases"] == 0
+    # vref 0.65 V against a tap at half the rail
+    assert figures["ready_fall_margin_mv"] == pytest.approx(259.75, abs=0.3)
+    assert figures["ready_rise_margin_mv"] == pytest.approx(234.75, abs=0.3)
+    assert figures["ready_margin_mv"] == pytest.approx(234.75, abs=0.3)
+
+
+@pytest.mark.parametrize("halves, releases", [((True, False), 1), ((False, True), 1), ((True, True), 2)])
+def test_dc_second_release_at_a_low_rail(tmp_path, halves, releases):
+    print("checking that a release of RST_N between 0.60 V and 0.65 V is found in", halves)
+    rows = sweep_rows(FALL, RISE)
+    bottom = min(range(len(rows)), key=lambda index: rows[index][1])
+    changed = []
+    for index, row in enumerate(rows):
+        in_down = index <= bottom
+        if 0.6 <= row[1] <= 0.65 and (halves[0] if in_down else halves[1]):
+            row = (row[0], row[1], row[1]) + row[3:]
+        changed.append(row)
+    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], changed)
+    figures = measure.figures_dc(tmp_path)
+    assert figures["low_rail_rst_v"] == pytest.approx(0.65, abs=1e-3)
+    assert figures["low_rail_releases"] == releases
+    # The thresholds stay at the crossings nearest the top
+    assert figures["vth_fall_v"] == pytest.approx(FALL, abs=1e-3)
+    assert figures["vth_rise_v"] == pytest.approx(RISE, abs=1e-3)
+
+
+def test_dc_ready_margin_reads_the_ready_crossing(tmp_path):
+    print("checking that ready's margin follows vref where ready switches")
+    rows = [row[:4] + (0.65 - 0.1 * (row[1] < 0.8), row[5]) for row in sweep_rows(FALL, RISE)]
+    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    figures = measure.figures_dc(tmp_path)
+    # ready falls at 0.7805 V, where vref is already 0.55 V
+    assert figures["ready_fall_margin_mv"] == pytest.approx(550 - 390.25, abs=0.5)
+    assert figures["ready_rise_margin_mv"] == pytest.approx(650 - 415.25, abs=0.5)
+
+
 def test_sweep_splits_at_the_lowest_rail(tmp_path):
     print("checking the split of the sweep into its falling and rising halves")
     rows = [(index, rail, 0.0, 0.0) for index, rail in enumerate([1.2, 0.8, 0.4, 0.8, 1.2])]
@@ -952,6 +995,7 @@ def test_loop_single_pole_has_ninety_degrees(tmp_path):
     print("loop figures", figures)
     assert figures["pm_deg"] == pytest.approx(90.0, abs=0.5)
     assert figures["ugf_khz"] == pytest.approx(100.0, rel=0.02)
+    assert figures["settle_us"] == pytest.approx(1.59, rel=0.02)
     # The first point lies at 10 Hz, a tenth of the pole
     assert figures["dc_gain_db"] == pytest.approx(60.0 - 10 * math.log10(1.01), abs=1e-3)
 
