@@ -190,16 +190,22 @@ Review of the first cut
      - The comparator's latch kicks back into vref through the input pair's gate-drain
        capacitance.
      - Risk at layout
-     - Not answered yet; it comes with the drawn core.
+     - vref now reaches the comparator through the tap's own filter (1.4 MOhm and 0.36 pF), so the
+       kickback lands on that capacitor, as it does on the tap's. The kickback of the drawn core
+       is still to be run.
      - Listed under ``layout`` in ``signoff/pending``.
    * - 17
      - vref carried 26 to 37 mV of the bank's bounce, and no row compared the threshold under the
        bank with the threshold on a quiet rail.
      - Serious
      - A row of the project's own compares the ripple bench's clean trip level with the same ramp
-       with the bank stopped. The filter in vref's path comes with the reference's redesign.
-     - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints vref's
-       peak-to-peak at the bank's clock once settled (``vref_pp_mv``).
+       with the bank stopped. vref reaches the comparator through a filter matched to the tap's
+       (rhigh of 1.4 MOhm into 0.36 pF). In the por bench at tt (10 us ramp, run with
+       ``signoff sim`` on 2026-12-24) the comparator's vref input then carried 1.05 mV peak to
+       peak against the tap's 1.15 mV, while vref itself carried 28 mV.
+     - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints the peak-to-peak
+       at the bank's clock once settled of vref, the comparator's vref input and the tap
+       (``vref_pp_mv``, ``vref_cmp_pp_mv``, ``tap_pp_mv``).
 
 Review of the revised plan
 --------------------------
