@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bod.toml
 
-.PHONY: demo test unit signoff mismatch supply npn clean
+.PHONY: demo test unit signoff mismatch crossings supply npn clean
 
 demo:
 	signoff sim $(CONFIG) function --corner tt
@@ -28,6 +28,17 @@ mismatch:
 	  signoff sim $(CONFIG) dc --corner $$corner --samples 200 --out build/mismatch/$$corner || exit 1; \
 	done
 	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_cold build/mismatch/ff_hot
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot ff_cold ff_hot_low tt_res_bcs_hbt_wcs tt_res_wcs_hbt_bcs
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml bg_dc cmp_dc div_dc flt_delay out_lowrail --corner $$corner \
+	    --out build/crossings/$$corner | tee build/crossings/$$corner.log || exit 1; \
+	done
+	$(PYTHON) benches/crossings.py build/crossings doc/crossings.rst
 
 supply:
 	$(PYTHON) benches/gen_supply_path.py
