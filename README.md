@@ -133,8 +133,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with pytest and
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the function bench at tt through `signoff sim` and prints its figures (about 9 minutes) |
+| `make demo` | Runs the function bench at tt through `signoff sim` and prints its figures (about 7 minutes) |
 | `make test` | Runs the unit tests and then `signoff run signoff/bod.toml` whole, as CI does |
+| `make mismatch` | Runs the dc bench with 200 mismatch samples at each corner and prints each level's mean and sigma (outside CI) |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst` (outside CI) |
 | `make supply` | Regenerates the supply path from snp2le |
 | `make npn` | Regenerates the npn13G2 arrays |
 
@@ -149,3 +151,4 @@ train, output at a low rail, filter interruption, reference temperature drift) h
 
 - `doc/design_review.rst`: the review of the plan and of the first cut, each case with its fix and the run that covers it.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
+- `doc/crossings.rst`: the block benches at the crossings of the ranges, written by `make crossings`.
