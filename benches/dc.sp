@@ -26,16 +26,11 @@ Venable enable 0 1
 Bsrc vmon 0 V = v(enable)*pwl(v(sweep), 0, {sweep_top}, {sweep_s1}, 1.13,
 + {sweep_s2}, 0.95, {sweep_s3}, {sweep_bottom}, {sweep_s4}, 0.95, {sweep_s5}, 1.13, {sweep_s6}, {sweep_top})
 
-* Start at the top with the reference up, start-up released and reset released
+* Start at the top with the reference up and reset released
 .nodeset v(xdut.xcore.vref)=0.65
 .nodeset v(xdut.good)={vdd}
 .nodeset v(xdut.ready)={vdd}
 .nodeset v(rst_n)={vdd}
-.nodeset v(xdut.xcore.xref.a)=0.55
-.nodeset v(xdut.xcore.xref.b)=0.55
-.nodeset v(xdut.xcore.xref.gate)={vdd-0.47}
-.nodeset v(xdut.xcore.xref.xcore.run)={vdd}
-.nodeset v(xdut.xcore.xref.xcore.start)=0
 
 .control
 option itl2=200

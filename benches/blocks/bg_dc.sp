@@ -12,14 +12,14 @@ XMB ibn ibn 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .control
 set num_threads=1
 option gear reltol=1e-4
-save v(setpoint) v(vdd) v(vref) v(xbg.gate) i(vdd) i(vib) v(ready) v(xbg.xcore.run)
+save v(setpoint) v(vdd) v(vref) v(xbg.gate) i(vdd) i(vib) v(ready) v(xbg.xcore.sense)
 
 * settle, then ramp the rail down slowly
 echo "bg_dc: ramping the rail down"
 tran 0.5u 940u
 
-* measure ready's delay after the core first carries its current, when start-up lets go
-meas tran t_sense when v(xbg.xcore.run)=0.3 rise=1
+* measure ready's delay after the core first carries its current
+meas tran t_sense when v(xbg.xcore.sense)=0.3 fall=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let ready_delay_us = (t_ready - t_sense)*1e6
 echo "ready_delay_us = $&ready_delay_us"
