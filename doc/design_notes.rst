@@ -227,6 +227,19 @@ Trip points in the DC sweep (open)
    states of ready and RST_N, which the reference's redesign removes, so the item stays open with
    that work.
 
+Reference redesign held back (open)
+   A redesign of the reference's start-up and ready (a kick bounded by a mirror replica and
+   released on branch A's current, ready from the vref branch's headroom and the amplifier's floor,
+   and an amplifier pair of W 2 um, L 16 um) met ready_fall, ref_sag_only and the 100 us start-up
+   error at the nominal corners and cut the 10 us start-up error at tt from 420 mV to 86 mV
+   (``signoff sim`` runs of 2026-12-24). In the dc bench with 20 mismatch samples a run of the whole
+   sign-off on 2026-12-24, stopped after 20 minutes, showed falling thresholds from 0.927 V to
+   1.167 V and negative hysteresis in some samples, where the sweep's restarts solve the new
+   start-up latch afresh, and four of 62 dc runs had not finished. The rows vth_fall and
+   hysteresis, met with the first cut, would have been missed, so the redesign is kept on the
+   branch ``reference-redesign`` and main keeps the first cut's reference until the dc bench's
+   restarts are solved with it.
+
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input
    pair leaves its common-mode range, its output stays low and the mirror stays wide open. vref is
