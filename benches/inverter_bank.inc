@@ -1,14 +1,13 @@
 * Switching inverter bank
 
-* Bench clock, 4.17 MHz (240 ns) with 100 ps edges through 50 ohm, from bank_start on
+* Bench clock, 6.25 MHz with 100 ps edges through 50 ohm, from bank_start on
 * Each edge rings the package against the decoupling for about 40 ns, so every edge of this clock
-* gives the full bounce of a 50 MHz clock while the time steps scale with the number of edges,
-* which sets the cost of every transient run.
+* gives the full bounce of a 50 MHz clock while the time steps scale with the number of edges.
 * The period is no multiple of the ripple's 100 ns or the dips' 500 ns, so the edges sweep across both.
 * bank_on = 0 stops the clock for the threshold search and the ripple bench's quiet run. It also
 * stretches the period to 1 s, because every corner of a pulse is a breakpoint that restarts the
 * time step, even at zero amplitude.
-.param bank_period=240n bank_on=1 bank_start=1n
+.param bank_period=160n bank_on=1 bank_start=1n
 .param clock_period={bank_on*bank_period+(1-bank_on)*1}
 .csparam bank_period={bank_period}
 Vclk clk_src 0 PULSE(0 {bank_on*vdd} {bank_start} 100p 100p {clock_period/2-100p} {clock_period})

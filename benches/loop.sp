@@ -13,9 +13,7 @@ Xcore vdd 0 gate a b vref ibias ready nbias bod_bandgap_core
 
 * Real loads on vref and ibias
 Xdivider vdd 0 tap bod_divider
-XRF vref vref_cmp 0 rhigh w=0.5u l=465u
-XCF vref_cmp 0 cap_cmim w=10.5u l=10.5u
-Xcomparator vdd 0 tap vref_cmp ibias good bod_comparator
+Xcomparator vdd 0 tap vref ibias good bod_comparator
 
 .control
 * Inject a voltage, then a current (Middlebrook's double injection)

@@ -365,11 +365,6 @@ def figures_por(folder):
                "vth_rise_v": levels["vth_rise_v"],
                "vref_err_mv": abs(at_ramp_end - settled) * 1e3, "vref_v": settled,
                "vref_pp_mv": (max(settled_window) - min(settled_window)) * 1e3}
-
-    # Bounce at the comparator's two inputs once settled
-    for name in ("vref_cmp", "tap"):
-        settled_window = window(time, column(table, name), settled_from, settled_from + span)
-        figures[f"{name}_pp_mv"] = (max(settled_window) - min(settled_window)) * 1e3
     figures.update(bounce_figures(folder))
     totals = analysis_seconds(folder / "run.log")
     if len(totals) < 2:

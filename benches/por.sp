@@ -9,7 +9,7 @@
 .csparam quiet_from={tramp+16u}
 .csparam quiet_to={tramp+20u}
 .csparam stop_time={tramp+20u+2*bank_period+10n}
-.save v(src) v(vmon) v(rst_n) v(xdut.good) v(xdut.xcore.vref) v(xdut.xcore.vref_cmp) v(xdut.tap) i(Vbank_sense)
+.save v(src) v(vmon) v(rst_n) v(xdut.good) v(xdut.xcore.vref) i(Vbank_sense)
 
 Vsrc src_pwl 0 PWL(0 0 {tramp} 1.2)
 
@@ -20,14 +20,12 @@ rusage time
 .endc
 .include benches/bounce.ctl
 .control
-linearize v(src) v(vmon) v(rst_n) v(xdut.xcore.vref) v(xdut.xcore.vref_cmp) v(xdut.tap)
+linearize v(src) v(vmon) v(rst_n) v(xdut.xcore.vref)
 let src = v(src)
 let rail = v(vmon)
 let rst = v(rst_n)
 let vref = v(xdut.xcore.vref)
-let vref_cmp = v(xdut.xcore.vref_cmp)
-let tap = v(xdut.tap)
-wrdata tran.txt src rail rst vref vref_cmp tap
+wrdata tran.txt src rail rst vref
 echo "ramp_time_s $&ramp_time" > ramp.txt
 echo "bank_period_s $&bank_period" >> ramp.txt
 .endc

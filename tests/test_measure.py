@@ -605,8 +605,8 @@ def por_files(folder, release=20e-6, totals=(5.0, 20.2), ramp_scalars=None, stop
         rail = sampled(source, time)
         share = sampled(state, time)
         rst = share * rail + (1 - share) * 0.05 + sampled(extra, time)
-        rows.append((time, rail, rail, rst, sampled(vref, time), 0.5 * sampled(vref, time), 0.5 * rail))
-    write_table(folder / "tran.txt", ["time", "src", "rail", "rst", "vref", "vref_cmp", "tap"], rows)
+        rows.append((time, rail, rail, rst, sampled(vref, time)))
+    write_table(folder / "tran.txt", ["time", "src", "rail", "rst", "vref"], rows)
     if ramp_scalars is None:
         ramp_scalars = f"ramp_time_s {RAMP_TIME}\nbank_period_s {BANK_PERIOD}\n"
     (folder / "ramp.txt").write_text(ramp_scalars)
@@ -626,8 +626,6 @@ def test_por_known_answer(tmp_path):
     assert figures["vref_err_mv"] == pytest.approx(5.0, abs=0.01)
     assert figures["vref_v"] == pytest.approx(0.650, abs=1e-5)
     assert figures["vref_pp_mv"] == pytest.approx(2.0, abs=0.01)
-    assert figures["vref_cmp_pp_mv"] == pytest.approx(1.0, abs=0.01)
-    assert figures["tap_pp_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["bounce_mv"] == pytest.approx(80.0)
     assert figures["bank_peak_ma"] == pytest.approx(30.0)
     assert figures["cpu_s"] == pytest.approx(20.2)
