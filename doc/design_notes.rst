@@ -154,11 +154,10 @@ Bank clock and time step
    edges. In 2 us at tt the whole-monitor deck took 11,609 time points with the bank at 50 MHz,
    8,174 at 12.5 MHz, 5,366 at 6.25 MHz and 3,806 at 4 MHz, while the bounce at the monitor's pin
    stayed at 116 mV peak to peak in all four, because every edge rings out before the next. The
-   bank ran at 6.25 MHz (160 ns) for the benches issue's first CI run, which took 32 minutes on 8
-   cores. It now runs at 4.17 MHz, whose 240 ns period is no multiple of the ripple's 100 ns or
-   the dips' 500 ns (4 MHz would put every dip at the same phase of the clock). The function bench
-   at tt took 393 s against 568 s at 6.25 MHz, with the same bounce of 116 mV at the monitor's pin,
-   and the idd bench averages over 42 whole periods. Two against sixteen unit bipolars cut a point's cost by a third, but the
+   bank runs at 6.25 MHz, whose 160 ns period is no multiple of the ripple's 100 ns or the dips'
+   500 ns. A 4.17 MHz clock (240 ns) took the function bench at tt from 568 s to 393 s with the
+   same bounce, but it was taken out again together with the vref filter (see "vref filter and
+   slower clock taken out"). The idd bench averages over 42 whole clock periods. Two against sixteen unit bipolars cut a point's cost by a third, but the
    threshold's mismatch budget needs 16 against 128, so the arrays are kept.
 
 Operating point by the transient fallback
@@ -226,6 +225,18 @@ Trip points in the DC sweep (open)
    Sparse solver did not get the sweep past the rising threshold. The restarts follow from the overdriven state and the low-rail
    states of ready and RST_N, which the reference's redesign removes, so the item stays open with
    that work.
+
+vref filter and slower clock taken out (open)
+   vref was routed to the comparator through a filter matched to the tap's (rhigh of 1.4 MOhm into
+   0.36 pF), and the bank's clock went to 4.17 MHz. In the por bench at tt (``signoff sim``,
+   2026-12-24) the comparator's vref input then carried 1.05 mV of the bank's bounce against the
+   tap's 1.15 mV. In a run of the whole sign-off on 2026-12-24, stopped once its spec check had
+   reported, the por bench's 100 us ramp at ff_hot released reset at a 0.72 V rail (por_hold
+   0.716 V, por_release -30 us), and the idd run at ff_hot stopped on a time step too small in
+   branch A's bipolars at 15 us, during the first cut's start-up. Both rows were met before.
+   The cause was not separated between the two changes in the time left, so both were taken out.
+   The first cut's reference start-up is the likely weak point (its low-rail states are
+   findings 11 and 12), and both changes return with the redesigned reference.
 
 Reference redesign held back (open)
    A redesign of the reference's start-up and ready (a kick bounded by a mirror replica and

@@ -182,7 +182,7 @@ Review of the first cut
    * - 15
      - CI took about 88 minutes on 8 cores, so it could not land within 120 minutes on 2 cores.
      - Moderate
-     - The bank runs at 4.17 MHz, the interruption rides on the function bench and the
+     - The bank runs at 6.25 MHz, the interruption rides on the function bench and the
        reference's start-up on the por bench, the windows are as short as the figures allow, and
        the DC sweep steps finely only near the levels.
      - CI's wall time and each bench's CPU time in the README.
@@ -190,22 +190,21 @@ Review of the first cut
      - The comparator's latch kicks back into vref through the input pair's gate-drain
        capacitance.
      - Risk at layout
-     - vref now reaches the comparator through the tap's own filter (1.4 MOhm and 0.36 pF), so the
-       kickback lands on that capacitor, as it does on the tap's. The kickback of the drawn core
-       is still to be run.
+     - Not answered yet. A filter in vref's path, which would take the kickback, was tried and
+       taken out again (design notes); the kickback of the drawn core is still to be run.
      - Listed under ``layout`` in ``signoff/pending``.
    * - 17
      - vref carried 26 to 37 mV of the bank's bounce, and no row compared the threshold under the
        bank with the threshold on a quiet rail.
      - Serious
      - A row of the project's own compares the ripple bench's clean trip level with the same ramp
-       with the bank stopped. vref reaches the comparator through a filter matched to the tap's
-       (rhigh of 1.4 MOhm into 0.36 pF). In the por bench at tt (10 us ramp, run with
-       ``signoff sim`` on 2026-12-24) the comparator's vref input then carried 1.05 mV peak to
-       peak against the tap's 1.15 mV, while vref itself carried 28 mV.
-     - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints the peak-to-peak
-       at the bank's clock once settled of vref, the comparator's vref input and the tap
-       (``vref_pp_mv``, ``vref_cmp_pp_mv``, ``tap_pp_mv``).
+       with the bank stopped. A filter in vref's path cut the bounce at the comparator's vref
+       input to that of the tap, but was taken out again with the first cut's reference (design
+       notes). On the redesigned reference, which drops the start node's pull-up gate on vref,
+       vref itself carried 1.3 mV instead of 28 mV (por bench at tt, ``signoff sim``, 2026-12-24,
+       branch ``reference-redesign``).
+     - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints vref's
+       peak-to-peak at the bank's clock once settled (``vref_pp_mv``).
 
 Review of the revised plan
 --------------------------
@@ -230,8 +229,8 @@ Review of the revised plan
        cost per point.
      - Serious
      - The bank's clock went from 50 MHz to 6.25 MHz, which cut the time points of a 2 us window
-       from 11,609 to 5,366 with the bounce unchanged, and then to 4.17 MHz, which cut the function
-       bench at tt from 568 s to 393 s. Fewer unit bipolars were not used, because
+       from 11,609 to 5,366 with the bounce unchanged. A 4.17 MHz clock, which cut the function
+       bench at tt from 568 s to 393 s, was taken out again (design notes). Fewer unit bipolars were not used, because
        2 against 16 units would break the threshold's mismatch budget.
      - Each bench's CPU time and the sum in the README.
    * - 20

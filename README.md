@@ -83,7 +83,7 @@ from the 100 um transmission-line example) and 19.8 pF of cap_cmim decoupling wi
 resistance (scaled from the 170 fF MIM example). The exact snp2le commands are written in the include.
 
 A bank of sg13g2 inverters (`benches/inverter_bank.inc`) sits on its own 200 um branch of the rail with
-173 pF of its own decoupling, and shares the package pin and inductance with the monitor. A 4.17 MHz (240 ns) bench
+173 pF of its own decoupling, and shares the package pin and inductance with the monitor. A 6.25 MHz bench
 clock with 100 ps edges drives it through 50 Ohm and an sg13g2_buf_8, and eight sg13g2_inv_16 switch 2.4 pF
 of cap_cmim each. Each edge rings the package against the decoupling for about 40 ns, so every edge
 gives the same bounce as at 50 MHz, while the simulation time scales with the number of edges (see the
