@@ -69,7 +69,11 @@ Ready's delay
 
 vref rises as the rail falls at ss_cold (open)
    At ss_cold vref peaks 21 mV above its settled value near a 0.85 V rail (``bg_dc`` bench,
-   ``rise_mv``). The cause is not found yet. It is listed in ``signoff/pending``.
+   ``rise_mv``). The amplifier's input pair (W 8 um, L 4 um) puts its tail near 0.31 V, and at
+   ss_cold its diode-side device reaches the triode region first as the rail falls, which holds
+   node b 3.6 mV above node a, multiplied by about R3/R1 at vref. A pair of W 2 um, L 16 um lowers
+   the tail by about 100 mV and gives 0.09 mV (``bg_dc``, ``signoff sim``, 2026-12-24); it is on the
+   branch ``reference-redesign`` with the rest of the redesign. It is listed in ``signoff/pending``.
 
 Ready's falling level at ss_cold and ff_hot (open)
    The replica tracks VBE, while the vref branch needs vref plus the mirror's saturation voltage
