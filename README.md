@@ -103,29 +103,28 @@ the corner's rail down to 0.4 V and back in one continuous sweep.
 
 ## Simulation time
 
-The last `.ci/run` on a clean clone (2026-12-24, 8 cores) took 1,921 s of wall time and 9,520 s of user
-CPU time (159 minutes) with 34 s of system time, as `.ci/run` prints. That is within the 240 CPU minutes
-that a 2-core machine allows in CI's 120 minutes, but above the 30 minutes aimed at on 8 cores. The
-figures in the results table are identical in that run and in the two before it. The table below sums the
-wall time of each bench's runs in that CI run, while eight ran at once.
+The last `.ci/run` on a clean clone (2026-12-24, 8 cores) took 1,699 s of wall time and 8,304 s of user
+CPU time (138 minutes) with 30 s of system time, as `.ci/run` prints. That is within the 240 CPU minutes
+that a 2-core machine allows in CI's 120 minutes and within the 30 minutes aimed at on 8 cores. The
+figures in the results table did not change in that run. The table below sums the wall time of each
+bench's runs in that CI run, while eight ran at once.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| dc | 63 | 976 s | 37 s |
-| dips | 3 | 1,409 s | 490 s (ff_hot) |
-| brownout | 3 | 293 s | 103 s (ff_hot) |
-| por | 6 | 2,395 s | 658 s (ff_hot, 100 us ramp) |
-| ripple | 3 | 1,279 s | 471 s (ff_hot) |
-| idd | 4 | 369 s | 104 s (tt, 70 C) |
-| function | 4 | 2,252 s | 599 s (ff_hot) |
-| loop, bg_dc | 6 | 22 s | 5 s |
-| planted fault (function at tt) | 1 | 542 s | 542 s |
-| Sum | 93 | 9,537 s | |
+| dc | 63 | 852 s | 33 s |
+| dips | 3 | 1,251 s | 441 s (ff_hot) |
+| brownout | 3 | 243 s | 85 s (ff_hot) |
+| por | 6 | 2,096 s | 560 s (ff_hot, 100 us ramp) |
+| ripple | 3 | 1,110 s | 406 s (ff_hot) |
+| idd | 4 | 240 s | 67 s (ff_hot) |
+| function | 4 | 2,024 s | 557 s (ff_hot) |
+| loop, bg_dc | 6 | 18 s | 4 s |
+| planted fault (function at tt) | 1 | 484 s | 484 s |
+| Sum | 93 | 8,318 s | |
 
-The slowest run is the por bench's 100 us ramp at ff_hot. The por bench records ngspice's CPU time per
-simulated microsecond of its run, 4.6 s at tt on the 100 us ramp and 5.8 s on the 10 us ramp, with eight
-runs sharing the machine. Each transient run is still well over the 5 CPU minutes aimed at, which is
-listed in `signoff/pending`.
+Each transient run is still over the 5 CPU minutes aimed at, which is listed in `signoff/pending`.
+A 4.17 MHz bank clock cut the function bench at tt by about 30 %, but was taken out again (see the
+design notes).
 
 ## Commands
 
