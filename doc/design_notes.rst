@@ -262,6 +262,16 @@ Overdriven reference (open)
    releases. The transient runs at tt pass through the start-up overshoot without being caught in
    it. Limiting node b or widening the amplifier's input range is the next step.
 
+A csparam read by another parameter
+   The idd bench's window was first written as ``.csparam`` lines that read one another, and
+   ngspice stopped on an undefined parameter, because a ``.csparam`` is not a netlist parameter.
+   The window is now a ``.param`` pair, copied into ``.csparam`` lines for the control section.
+
+The por bench's window at a slower clock
+   With the 240 ns clock the por bench's settled window (two clock periods from 20 us after the
+   ramp) ran past the end of the run, which stopped 20.4 us after the ramp, and the measurement
+   failed. The run now stops two whole clock periods after the window's start.
+
 Measures on a lost vector
    A vector made before a new ``tran`` is lost, so later ``meas`` lines failed. Values that must
    survive an analysis are kept in a string variable or written to a file.
