@@ -1,45 +1,44 @@
-* Threshold and hysteresis, DC sweep of the rail
+* Threshold and hysteresis, quasi-static ramp of the rail
+* Run by benches/dc_ramp.py, which includes the corner, the core and the other blocks first
 .include ip/bod_top.spice
 .include benches/monitor.inc
-.save v(vmon) v(rst_n) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap)
+.save v(vmon) v(rst_n) v(xdut.good) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap)
 
-* Rail sweep from the corner's rail down to 0.4 V and back
-* One continuous sweep, so that each point starts from the last. The operating point at the top
-* holds the reference in its normal state through the nodeset. The sweep index steps by one, and
-* the rail steps 0.5 mV between 0.95 V and 1.13 V, where the thresholds lie, 2 mV below that, where
-* ready switches, and 5 mV above it.
-.param sweep_top={vdd} sweep_bottom=0.4
-.param sweep_high={(sweep_top-1.13)/5m}
-.param sweep_fine={(1.13-0.95)/0.5m}
-.param sweep_low={(0.95-sweep_bottom)/2m}
-.param sweep_s1={sweep_high}
-.param sweep_s2={sweep_s1+sweep_fine}
-.param sweep_s3={sweep_s2+sweep_low}
-.param sweep_s4={sweep_s3+sweep_low}
-.param sweep_s5={sweep_s4+sweep_fine}
-.param sweep_s6={sweep_s5+sweep_high}
-.csparam sweep_end={sweep_s6}
-* Scale the rail by a source, so that ngspice's source stepping ramps it from 0 V where a trip point
-* needs a fresh solution
-Vsweep sweep 0 0
-Venable enable 0 1
-Bsrc vmon 0 V = v(enable)*pwl(v(sweep), 0, {sweep_top}, {sweep_s1}, 1.13,
-+ {sweep_s2}, 0.95, {sweep_s3}, {sweep_bottom}, {sweep_s4}, 0.95, {sweep_s5}, 1.13, {sweep_s6}, {sweep_top})
+* A slow transient ramp, not a DC sweep: the comparator's and the Schmitt trigger's latches fold at
+* the thresholds, where a DC sweep had to solve the whole monitor afresh and could land the reference
+* in another state. In time each latch flips from the state it held, as on the chip.
+* The rail powers up from 0 V in 10 us, so the operating point is the unpowered circuit, and holds
+* its top for 60 us while vref settles and ready rises. It then falls to 0.4 V and climbs back:
+* 0.2 mV/us between 1.12 V and 0.96 V, where the thresholds lie, 0.4 mV/us below 0.96 V, where ready
+* switches, and 10 mV/us above 1.12 V. Ready lags too: at ss_cold it fell at 0.795 V at 2 mV/us and at
+* 0.807 V at 0.4 mV/us, against 0.813 V in the DC sweep (design notes). Near its trip the comparator regenerates slowly, so at
+* 0.2 mV/us the falling threshold reads about 1.5 mV below the DC fold and the rising one about as
+* much above it (0.5 mV at 0.05 mV/us; design notes).
+.param ramp_top={vdd} ramp_bottom=0.4
+.param ramp_fine=0.2k ramp_low=0.4k ramp_fast=10k win_high=1.12 win_low=0.96
+.param ramp_t1=70u
+.param ramp_t2={ramp_t1+(ramp_top-win_high)/ramp_fast}
+.param ramp_t3={ramp_t2+(win_high-win_low)/ramp_fine}
+.param ramp_t4={ramp_t3+(win_low-ramp_bottom)/ramp_low}
+.param ramp_t5={ramp_t4+(win_low-ramp_bottom)/ramp_low}
+.param ramp_t6={ramp_t5+(win_high-win_low)/ramp_fine}
+.param ramp_t7={ramp_t6+(ramp_top-win_high)/ramp_fast}
+.csparam ramp_end={ramp_t7+10u}
+Vrail vmon 0 PWL(0 0 10u {ramp_top} {ramp_t1} {ramp_top} {ramp_t2} {win_high} {ramp_t3} {win_low}
++ {ramp_t4} {ramp_bottom} {ramp_t5} {win_low} {ramp_t6} {win_high} {ramp_t7} {ramp_top})
 
-* Start at the top with the reference up and reset released
-.nodeset v(xdut.xcore.vref)=0.65
-.nodeset v(xdut.good)={vdd}
-.nodeset v(xdut.ready)={vdd}
-.nodeset v(rst_n)={vdd}
-
+* benches/dc_ramp.py runs this deck and chooses the integration method
 .control
-option itl2=200
-dc Vsweep 0 $&sweep_end 1
+* Steps of at most 0.1 us, as in the transient decks' threshold search. With 1 us to 0.5 us a step
+* could span a latch's whole regeneration, and more runs stopped on 'timestep too small'.
+tran 10n $&ramp_end 0 0.1u
+rusage time
 let rail = v(vmon)
 let rst = v(rst_n)
+let good = v(xdut.good)
 let ready = v(xdut.ready)
 let vref = v(xdut.xcore.vref)
 let tap = v(xdut.tap)
-wrdata dc_sweep.txt rail rst ready vref tap
+wrdata dc_sweep.txt rail rst good ready vref tap
 .endc
 .end

@@ -133,18 +133,40 @@ def window(x, y, start, stop):
 
 # Thresholds from the DC sweep and from the transient search
 
+def sweep_crossings(table, signal, direction):
+    """Positions, in samples, at which signal crosses half the rail."""
+    rail = column(table, "rail")
+    return relative_crossings(list(range(len(rail))), column(table, signal), rail, 0.5, direction)
+
+
+def sweep_values(table, signal, direction, other):
+    """Value of other at every crossing of signal through half the rail."""
+    values = column(table, other)
+    return [value_at(list(range(len(values))), values, point)
+            for point in sweep_crossings(table, signal, direction)]
+
+
 def sweep_level(table, signal, direction):
     """Rail at which signal crosses half the rail, nearest the sweep's high end."""
-    rail = column(table, "rail")
-    found = relative_crossings(rail, column(table, signal), rail, 0.5, direction)
+    found = sweep_values(table, signal, direction, "rail")
     if not found:
         raise NoCrossing(f"{signal} never crosses half the rail ({direction}) in the sweep")
     return max(found)
 
 
 def read_sweep(folder):
-    """Falling and rising halves of the rail sweep: down from the top to the bottom, then back up."""
+    """Falling and rising halves of the rail's ramp: down from the top to the bottom, then back up.
+
+    The ramp first powers up from 0 V and holds its top; that part is left out, so the halves start
+    where the rail first leaves its top."""
     table = read_table(Path(folder) / "dc_sweep.txt")
+    rail = column(table, "rail")
+    top = max(rail) - 1e-3
+    reached = next(index for index, value in enumerate(rail) if value >= top)
+    leaving = next((index for index in range(reached, len(rail)) if rail[index] < top), None)
+    if leaving is None:
+        raise MeasureError("the rail never leaves its top")
+    table = {name: values[leaving - 1:] for name, values in table.items()}
     rail = column(table, "rail")
     bottom = rail.index(min(rail))
     if rail[0] < max(rail) - 1e-3 or rail[-1] < max(rail) - 1e-3:
@@ -241,31 +263,21 @@ def source_crossing(table, name, level, direction, after=0.0):
     return found[0]
 
 
-def crossing_values(table, signal, direction, other):
-    """Rail and the value of other at every crossing of signal through half the rail."""
-    rail, level, values = column(table, "rail"), column(table, signal), column(table, other)
-    found = []
-    for index in range(1, len(rail)):
-        before = level[index - 1] - 0.5 * rail[index - 1]
-        after = level[index] - 0.5 * rail[index]
-        if direction == "rise" and before < 0 <= after or direction == "fall" and before > 0 >= after:
-            share = before / (before - after)
-            found.append((rail[index - 1] + share * (rail[index] - rail[index - 1]),
-                          values[index - 1] + share * (values[index] - values[index - 1])))
-    return found
+# RST_N's own edge at a threshold takes a few microseconds of the ramp; the low-rail peak is read
+# from 5 mV of rail below each threshold down
+LOW_RAIL_GUARD_V = 5e-3
 
 
 def low_rail_figures(down, up, fall, rise):
-    """Highest RST_N below the thresholds, and every release of RST_N below them."""
-    peak, releases = None, 0
+    """Highest RST_N below the thresholds, and every release of RST_N but the one at the rising threshold."""
+    peak = None
     for half, threshold in ((down, fall), (up, rise)):
         rail, rst = column(half, "rail"), column(half, "rst")
-        below = [value for level, value in zip(rail, rst) if level < threshold]
+        below = [value for level, value in zip(rail, rst) if level <= threshold - LOW_RAIL_GUARD_V]
         if not below:
             raise MeasureError("the rail sweep has no point below the threshold")
         peak = max(below) if peak is None else max(peak, max(below))
-        releases += sum(1 for level, _ in crossing_values(half, "rst", "rise", "rail")
-                        if level < threshold)
+    releases = len(sweep_crossings(down, "rst", "rise")) + len(sweep_crossings(up, "rst", "rise")) - 1
     return {"low_rail_rst_v": peak, "low_rail_releases": releases}
 
 
@@ -275,7 +287,7 @@ def ready_margins(down, up, levels):
     for half, direction, key in ((down, "fall", "ready_fall_v"), (up, "rise", "ready_rise_v")):
         half = dict(half)
         half["margin"] = [vref - tap for vref, tap in zip(column(half, "vref"), column(half, "tap"))]
-        found = crossing_values(half, "ready", direction, "margin")
+        found = zip(sweep_values(half, "ready", direction, "rail"), sweep_values(half, "ready", direction, "margin"))
         _, margin = min(found, key=lambda pair: abs(pair[0] - levels[key]))
         margins[key.replace("_v", "_margin_mv")] = margin * 1e3
     margins["ready_margin_mv"] = min(margins.values())

@@ -20,7 +20,7 @@ def read_figures(log):
 
 
 def main(folders):
-    runs = sorted(log for folder in folders for log in Path(folder).glob("spec/dc/*_sample_*/post.log"))
+    runs = sorted(log for folder in folders for log in Path(folder).glob("spec/dc/*_sample_*/command.log"))
     if not runs:
         raise SystemExit(f"no mismatch samples under {', '.join(folders)}")
     corners = {}

@@ -202,7 +202,7 @@ DC sweep of the rail
    above), which takes about 10 s. Starting at the top also leaves out the first crossing of the
    rising threshold.
 
-Trip points in the DC sweep (open)
+Trip points in the DC sweep
    At a trip point the latch has no nearby solution, and Newton can only follow it with gmin
    stepping. Where that fails, source stepping and the transient fallback solve the monitor afresh
    at that rail, as a power-up would, and 18 of 20 tt samples stopped at the rising threshold when
@@ -227,8 +227,39 @@ Trip points in the DC sweep (open)
    deck ``itl2`` of 1000 or 5000 left one restart of three, and a lower ``pivtol`` two. With the
    further nodesets, raising ``itl2``, ``pivrel``, ``srcsteps`` or ``gminsteps`` or using the
    Sparse solver did not get the sweep past the rising threshold. The restarts follow from the overdriven state and the low-rail
-   states of ready and RST_N, which the reference's redesign removes, so the item stays open with
-   that work.
+   states of ready and RST_N. With the redesigned reference the restarts solved its start-up latch
+   afresh and gave falling thresholds of 0.927 V to 1.167 V, so the DC sweep was given up for a
+   ramp in time (next entry).
+
+Rail ramp in place of the DC sweep
+   The dc bench now ramps the rail in a transient: a power-up from 0 V in 10 us, 60 us at the top,
+   then down to 0.4 V and back at 0.2 mV/us between 1.12 V and 0.96 V, 2 mV/us below and 10 mV/us
+   above. Each latch flips from the state it held, and the operating point is the unpowered
+   circuit. Near its trip the comparator regenerates slowly, so the ramp's lag moves the levels:
+   on the first cut at tt the falling threshold read 1.0148 V at 0.2 mV/us, 1.0155 V at 0.1 mV/us
+   and 1.0158 V at 0.05 mV/us, against 1.0163 V by DC continuation, and the rising one as much the
+   other way (``ngspice`` runs of the nominal tt deck, 2026-12-25). 0.2 mV/us is kept for time, and
+   reads the falling threshold about 1.5 mV low. Below 0.96 V the ramp runs at 0.4 mV/us, because
+   the first cut's ready lags on its way down: at ss_cold without mismatch it fell at 0.795 V at
+   2 mV/us and at 0.807 V at 0.4 mV/us, against 0.813 V in the DC sweep of the CI run of
+   2026-12-24 (``signoff sim`` of ``dc``, 2026-12-25), so the ramp still reads ready's falling
+   level about 6 mV low. RST_N follows the comparator within 1.1 us,
+   0.2 mV of rail. The low-rail peak is read from 5 mV of rail below each threshold, because RST_N's
+   own edge takes part of that ramp; every rising crossing of RST_N but the last is counted as a
+   low-rail release.
+
+Time steps on the rail ramp
+   The long ramp with its microsecond steps stopped on 'timestep too small' in a few runs in 20 at
+   every setting tried, on the first cut and on the redesigned reference: with steps of at most
+   1 us, 0.5 us, 0.2 us and 0.1 us, with the trapezoid rule (which also rang on good and ready after
+   the comparator's flip), with Gear integration and with Gear at reltol 1e-4. Each failure sits at
+   a fixed time for a given setting, mostly where a latch flips or ready rises, and the node named
+   changes (the amplifier's load node, the filter's NAND, branch A's bipolars); ``itl4`` of 50 or
+   100 did not move it, and another setting passes the same run. The bench is therefore run by
+   ``benches/dc_ramp.py``: steps of at most 0.1 us with Gear, and a run that stops is run again
+   whole with the trapezoid rule, then with Gear at reltol 1e-4. The figures are those of the first
+   run that finishes; the bench prints ``ramp_attempts``, and each attempt's log stays in the run's
+   folder.
 
 vref filter and slower clock taken out (open)
    vref was routed to the comparator through a filter matched to the tap's (rhigh of 1.4 MOhm into
@@ -254,6 +285,17 @@ Reference redesign held back (open)
    hysteresis, met with the first cut, would have been missed, so the redesign is kept on the
    branch ``reference-redesign`` and main keeps the first cut's reference until the dc bench's
    restarts are solved with it.
+
+   With the dc bench on the ramp, the redesign (with the amplifier's loads at 50 um2) gave falling
+   thresholds of 0.999 V to 1.053 V and hysteresis of 31 mV to 45 mV over 20 samples at each
+   corner, and ready fell at 0.69 V, 0.76 V and 0.62 V with vref at least 84 mV above the tap
+   (``signoff sim`` of ``dc``, 2026-12-25). Two runs of the whole sign-off on 2026-12-25 then
+   stopped other transient decks on 'timestep too small' in branch A's bipolars, at a different
+   deck and corner each time (function at ff_hot; brownout at ff_hot, por's 100 us ramp at ss_cold
+   and bg_dc at ss_cold), after ``xmu`` of 0.4 and moving ready's hysteresis switch had cleared the
+   first ones. Five samples in 20 at tt also released RST_N near 0.5 V on the ramp's way up, where
+   the reference sits part-started and neither of ready's sensors reports. The redesign therefore
+   stays on the branch ``reference-redesign-2``, and main keeps the first cut's reference.
 
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input

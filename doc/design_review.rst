@@ -151,8 +151,11 @@ Review of the first cut
      - With mismatch, RST_N rises between 0.56 V and 0.64 V of rail in the DC sweep at ff_hot,
        where ready is up but vref lies below the tap.
      - Serious
-     - Not answered yet.
-     - Listed in ``signoff/pending`` (``low_rail_rows``).
+     - Not answered in the circuit yet. A row of the project's own holds RST_N below 0.1 V from
+       5 mV under each threshold down to 0.4 V on the dc bench's ramp, and reads every release.
+     - Row ``low_rail_hold`` (20 samples) at every corner, with known-answer tests of a second
+       release, of a release 3 mV below the rising threshold and of RST_N's own edge; missed rows
+       are listed in ``signoff/pending``.
    * - 12
      - The start-up kick drives vref towards the rail at the end of a 10 us ramp, and a second,
        overdriven DC state exists.
@@ -177,8 +180,8 @@ Review of the first cut
      - The transient benches find their thresholds on a slow ramp of the rail with the bank
        stopped, which has no trip point to jump, and every operating point starts from nodesets
        on the rail, vref, good, ready and RST_N.
-     - Every row at every corner in CI. The dc bench's own sweep still restarts at some trip
-       points (``dc_trip_restart`` in ``signoff/pending``).
+     - Every row at every corner in CI. The dc bench no longer sweeps in DC: it ramps the rail in
+       time, so no trip point is solved afresh (design notes).
    * - 15
      - CI took about 88 minutes on 8 cores, so it could not land within 120 minutes on 2 cores.
      - Moderate

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Plot of the whole-monitor DC sweep, from the dc bench's run folder."""
+"""Plot of the dc bench's rail ramp at each corner given, from the bench's run folders.
+
+Usage: plot_dc.py OUTPUT.png RUN_FOLDER [RUN_FOLDER ...], one folder per corner, for example
+build/signoff/bod/spec/dc/tt."""
 import sys
 from pathlib import Path
 
@@ -11,26 +14,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 
-def main(folder, output):
-    folder = Path(folder)
-    print(f"reading the sweeps in {folder}")
-    down, up = measure.read_sweep(folder)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for table, style, label in ((down, "-", "falling"), (up, "--", "rising")):
-        rail = table["rail"]
-        axes.plot(rail, table["vref"], "C0" + style, label=f"vref, {label}")
-        axes.plot(rail, table["tap"], "C1" + style, label=f"tap (k VDD), {label}")
-        axes.plot(rail, table["ready"], "C2" + style, label=f"ready, {label}")
-        axes.plot(rail, table["rst"], "C3" + style, label=f"RST_N, {label}")
-    axes.set_xlabel("Rail (V)")
-    axes.set_ylabel("Voltage (V)")
-    axes.set_title(f"DC sweep of the rail, {folder.name}, schematic")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+def main(output, folders):
+    figure, panels = plt.subplots(1, len(folders), figsize=(4.0 * len(folders), 4.0), dpi=100, sharey=True)
+    if len(folders) == 1:
+        panels = [panels]
+    for axes, folder in zip(panels, map(Path, folders)):
+        print(f"reading the ramp in {folder}")
+        down, up = measure.read_sweep(folder)
+        for table, style, label in ((down, "-", "falling"), (up, "--", "rising")):
+            rail = table["rail"]
+            axes.plot(rail, table["vref"], "C0" + style, label=f"vref, {label}")
+            axes.plot(rail, table["tap"], "C1" + style, label=f"tap, {label}")
+            axes.plot(rail, table["ready"], "C2" + style, label=f"ready, {label}")
+            axes.plot(rail, table["rst"], "C3" + style, label=f"RST_N, {label}")
+        axes.set_xlabel("Rail (V)")
+        axes.set_title(f"{folder.name}, schematic")
+        axes.grid(True, alpha=0.3)
+    panels[0].set_ylabel("Voltage (V)")
+    panels[0].legend(fontsize=6, ncol=2)
+    figure.suptitle("dc bench: the rail ramped down to 0.4 V and back")
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        raise SystemExit(__doc__)
+    main(sys.argv[1], sys.argv[2:])

@@ -352,6 +352,66 @@ def test_dc_second_release_at_a_low_rail(tmp_path, halves, releases):
     assert figures["vth_rise_v"] == pytest.approx(RISE, abs=1e-3)
 
 
+def test_dc_ramp_skips_its_power_up_and_hold(tmp_path):
+    print("checking that the ramp's power-up from 0 V and its hold at the top are left out")
+    sweep = sweep_rows(FALL, RISE)
+    # 0 V to 1.2 V in 10 steps with reset and ready low, then 5 points held at the top
+    prefix = [(0.0, 0.1 * index * 1.2, 0.0, 0.0, 0.0, 0.05 * index * 1.2) for index in range(10)]
+    prefix += [(0.0, 1.2, 1.2, 1.2, 0.65, 0.6)] * 5
+    rows = [(float(index),) + row[1:] for index, row in enumerate(prefix + sweep)]
+    write_table(tmp_path / "dc_sweep.txt", ["time", "rail", "rst", "ready", "vref", "tap"], rows)
+    figures = measure.figures_dc(tmp_path)
+    print("dc figures", figures)
+    assert figures["vth_fall_v"] == pytest.approx(FALL, abs=1e-3)
+    assert figures["vth_rise_v"] == pytest.approx(RISE, abs=1e-3)
+    assert figures["low_rail_releases"] == 0
+    assert figures["low_rail_rst_v"] == 0.0
+
+
+def test_dc_ramp_without_leaving_its_top_fails(tmp_path):
+    print("checking that a ramp held at its top throughout fails")
+    rows = [(float(index), 1.2, 1.2, 1.2, 0.65, 0.6) for index in range(20)]
+    write_table(tmp_path / "dc_sweep.txt", ["time", "rail", "rst", "ready", "vref", "tap"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_dc(tmp_path)
+
+
+def reset_edge(rows, start, stop, shape):
+    """Rows with RST_N set to shape(rail) wherever the rail lies between start and stop on the way down."""
+    bottom = min(range(len(rows)), key=lambda index: rows[index][1])
+    return [row[:2] + (shape(row[1]),) + row[3:] if index <= bottom and stop < row[1] <= start else row
+            for index, row in enumerate(rows)]
+
+
+def test_dc_reset_edge_within_the_guard_is_not_low_rail(tmp_path):
+    print("checking that RST_N's own falling edge over 3 mV below the threshold is not a low-rail level")
+    rows = reset_edge(sweep_rows(FALL, RISE), FALL, FALL - 0.0035, lambda rail: 0.4 * rail)
+    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    figures = measure.figures_dc(tmp_path)
+    assert figures["low_rail_rst_v"] == 0.0
+    assert figures["low_rail_releases"] == 0
+
+
+def test_dc_reset_held_part_high_below_the_guard_is_low_rail(tmp_path):
+    print("checking that RST_N held at 0.3 V for 10 mV below the threshold is caught")
+    rows = reset_edge(sweep_rows(FALL, RISE), FALL, FALL - 0.0105, lambda rail: 0.3)
+    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    figures = measure.figures_dc(tmp_path)
+    assert figures["low_rail_rst_v"] == pytest.approx(0.3)
+
+
+def test_dc_release_just_below_the_rising_threshold_counts(tmp_path):
+    print("checking that a release 3 mV below the rising threshold counts as a low-rail release")
+    rows = sweep_rows(FALL, RISE)
+    bottom = min(range(len(rows)), key=lambda index: rows[index][1])
+    rows = [row[:2] + (row[1],) + row[3:] if index > bottom and RISE - 0.0035 < row[1] <= RISE - 0.0025
+            else row for index, row in enumerate(rows)]
+    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    figures = measure.figures_dc(tmp_path)
+    assert figures["low_rail_releases"] == 1
+    assert figures["vth_rise_v"] == pytest.approx(RISE, abs=1e-3)
+
+
 def test_dc_ready_margin_reads_the_ready_crossing(tmp_path):
     print("checking that ready's margin follows vref where ready switches")
     rows = [row[:4] + (0.65 - 0.1 * (row[1] < 0.8), row[5]) for row in sweep_rows(FALL, RISE)]

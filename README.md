@@ -71,7 +71,7 @@ own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 The falling threshold at tt is 1.018 V with 34.0 mV of hysteresis without mismatch, and the 20 samples
 at each corner have a sigma near 12 mV. The DC sweep at tt is plotted below, from the same run.
 
-![DC sweep at tt](doc/dc_sweep_tt.png)
+![dc bench at the three corners](doc/dc_sweep.png)
 
 ## Test environment
 
@@ -98,8 +98,15 @@ circuit at a high rail needed ngspice's transient fallback. The dips, brownout, 
 reach their first level in 10 us and start the bank at 28 us, once reset is released. A transient bench
 that needs a threshold finds it in its own run first: the rail powers up with the bank stopped and then
 ramps down through the falling threshold and back up at 0.5 mV/us, read at the comparator's output
-(`benches/search.inc`). This lags the DC sweep by about 3 mV. The dc bench sweeps the rail in DC from
-the corner's rail down to 0.4 V and back in one continuous sweep.
+(`benches/search.inc`). This lags the dc bench's levels by about 3 mV.
+
+The dc bench ramps the rail in time rather than sweeping it in DC, because at each trip point a DC
+sweep had to solve the monitor afresh (design notes). It powers up from 0 V, holds the corner's rail
+for 60 us, ramps down to 0.4 V and back at 0.2 mV/us between 1.12 V and 0.96 V, 0.4 mV/us below and
+10 mV/us above, and reads the thresholds at RST_N. The comparator's lag on that ramp reads the falling
+threshold about 1.5 mV low and the rising one about as much high, and ready's falling level at ss_cold about 6 mV low. `benches/dc_ramp.py` runs the deck
+and, when ngspice stops a run on a time step, runs it again whole with another integration setting;
+the bench prints how many attempts it took (`ramp_attempts`).
 
 ## Simulation time
 
