@@ -188,7 +188,9 @@ Review of the first cut
      - The bank runs at 6.25 MHz, the interruption rides on the function bench and the
        reference's start-up on the por bench, the windows are as short as the figures allow, and
        the DC sweep steps finely only near the levels.
-     - CI's wall time and each bench's CPU time in the README.
+     - CI's wall time and each bench's CPU time in the README. The dc bench's ramp took CI to
+       38.7 minutes of wall time and 220 minutes of CPU (CI run of 2026-12-25), so the 30 minutes
+       on 8 cores is missed again and listed in ``signoff/pending`` (``ci_time``).
    * - 16
      - The comparator's latch kicks back into vref through the input pair's gate-drain
        capacitance.

@@ -42,15 +42,15 @@ The npn13G2 pair of the reference is two arrays of separate instances, 16 units 
 ## Results
 
 Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
-run of `.ci/run` on a clean clone (2026-12-24, `signoff run signoff/bod.toml`, 8 cores), read from the
+run of `.ci/run` on a clean clone (2026-12-25, `signoff run signoff/bod.toml`, 8 cores), read from the
 run's `spec/values.csv` and its bench logs. The specification's rows are in `signoff/bod.limits.toml`, and the project's
 own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.002 V to 1.044 V | 1.009 V to 1.050 V | 0.999 V to 1.041 V |
-| Hysteresis (20 samples) | 20 mV to 60 mV | 29.5 mV to 38.0 mV | 26.0 mV to 35.0 mV | 32.5 mV to 40.5 mV |
-| Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.084 V at most | 1.081 V at most |
+| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.000 V to 1.041 V | 1.007 V to 1.047 V | 0.998 V to 1.040 V |
+| Hysteresis (20 samples) | 20 mV to 60 mV | 32.3 mV to 40.6 mV | 29.7 mV to 38.0 mV | 34.5 mV to 42.5 mV |
+| Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.085 V at most | 1.082 V at most |
 | Trips under 100 dips to 0.90 V | 0 | 0 | 0 | 0 |
 | Assertions after the dips, own row | exactly 1 | 1 | 1 | 1 |
 | Reset assertion after the falling crossing | at most 5 us | 2.83 us | 3.21 us | 2.24 us |
@@ -64,12 +64,17 @@ own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 | Reference loop phase margin | at least 45 deg | 60.0 deg | 49.8 deg | 70.9 deg |
 | Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 470 mV, 6.2 mV | 319 mV, 7.2 mV | 433 mV, 4.3 mV |
 | Reset held after a 1 us interruption, own row | at most 0.1 V | 1.1 mV (1.1 mV after 10 us) | 0.6 mV | 2.0 mV |
-| Rail at which ready falls, own row | at most 0.80 V | 0.647 V | 0.813 V | 0.571 V |
+| Rail at which ready falls, own row | at most 0.80 V | 0.682 V | 0.807 V | 0.563 V |
+| Highest RST_N below the thresholds on the dc ramp, own row (20 samples) | at most 0.1 V | 0.705 V (5 of 20 above) | 0.0 V | 0.660 V (19 of 20 above) |
+| vref above the tap at ready's levels, own row (20 samples) | at least 30 mV | -82.5 mV (9 of 20 below) | 140.9 mV at least | -110.2 mV (all below) |
 | Ready's delay, own row | at least 3 us | 5.8 us | 11.7 us | 4.7 us |
 | Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 21.1 mV | 0 mV |
 
-The falling threshold at tt is 1.018 V with 34.0 mV of hysteresis without mismatch, and the 20 samples
-at each corner have a sigma near 12 mV. The DC sweep at tt is plotted below, from the same run.
+The falling threshold at tt is 1.015 V with 37.4 mV of hysteresis without mismatch, read on the dc
+bench's ramp (about 1.5 mV below the DC level, see the test environment), and the 20 samples at each
+corner have a sigma of 11.9 mV to 12.1 mV. The dc bench's ramp at the three corners is plotted below,
+from the same run. Five of its 63 runs stopped on a time step and finished on the second integration
+setting.
 
 ![dc bench at the three corners](doc/dc_sweep.png)
 
@@ -110,24 +115,25 @@ the bench prints how many attempts it took (`ramp_attempts`).
 
 ## Simulation time
 
-The last `.ci/run` on a clean clone (2026-12-24, 8 cores) took 1,699 s of wall time and 8,304 s of user
-CPU time (138 minutes) with 30 s of system time, as `.ci/run` prints. That is within the 240 CPU minutes
-that a 2-core machine allows in CI's 120 minutes and within the 30 minutes aimed at on 8 cores. The
-figures in the results table did not change in that run. The table below sums the wall time of each
-bench's runs in that CI run, while eight ran at once.
+The last `.ci/run` on a clean clone (2026-12-25, 8 cores) took 2,324 s of wall time and 13,214 s of
+user CPU time (220 minutes) with 48 s of system time, as `.ci/run` prints. That is within the 240 CPU
+minutes that a 2-core machine allows in CI's 120 minutes, but over the 30 minutes aimed at on 8 cores,
+which is listed in `signoff/pending`. The dc bench's ramp made the difference: its 63 runs took 5,585 s
+against 852 s for the DC sweep of the run before. The table below sums the wall time of each bench's
+runs in that CI run (from the run folders' file times), while eight ran at once.
 
 | Bench | Runs | Time in all | Longest run |
 |---|---|---|---|
-| dc | 63 | 852 s | 33 s |
-| dips | 3 | 1,251 s | 441 s (ff_hot) |
-| brownout | 3 | 243 s | 85 s (ff_hot) |
-| por | 6 | 2,096 s | 560 s (ff_hot, 100 us ramp) |
-| ripple | 3 | 1,110 s | 406 s (ff_hot) |
-| idd | 4 | 240 s | 67 s (ff_hot) |
-| function | 4 | 2,024 s | 557 s (ff_hot) |
-| loop, bg_dc | 6 | 18 s | 4 s |
-| planted fault (function at tt) | 1 | 484 s | 484 s |
-| Sum | 93 | 8,318 s | |
+| dc | 63 | 5,585 s | 172 s (ff_hot sample 20, two attempts) |
+| dips | 3 | 1,348 s | 460 s (ff_hot) |
+| brownout | 3 | 256 s | 97 s (ff_hot) |
+| por | 6 | 2,158 s | 610 s (ff_hot, 100 us ramp) |
+| ripple | 3 | 1,215 s | 450 s (ff_hot) |
+| idd | 4 | 232 s | 62 s (ff_hot) |
+| function | 4 | 2,007 s | 546 s (ff_hot) |
+| loop, bg_dc | 6 | 22 s | 5 s |
+| planted fault (function at tt) | 1 | 448 s | 448 s |
+| Sum | 93 | 13,271 s | |
 
 Each transient run is still over the 5 CPU minutes aimed at, which is listed in `signoff/pending`.
 A 4.17 MHz bank clock cut the function bench at tt by about 30 %, but was taken out again (see the
