@@ -259,7 +259,8 @@ Time steps on the rail ramp
    ``benches/dc_ramp.py``: steps of at most 0.1 us with Gear, and a run that stops is run again
    whole with the trapezoid rule, then with Gear at reltol 1e-4. The figures are those of the first
    run that finishes; the bench prints ``ramp_attempts``, and each attempt's log stays in the run's
-   folder.
+   folder. In the CI run of 2026-12-25 five of the 63 runs needed the second attempt (two at tt, one
+   without mismatch at ss_cold, two at ff_hot) and none a third.
 
 vref filter and slower clock taken out (open)
    vref was routed to the comparator through a filter matched to the tap's (rhigh of 1.4 MOhm into
