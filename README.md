@@ -109,7 +109,7 @@ The dc bench ramps the rail in time rather than sweeping it in DC, because at ea
 sweep had to solve the monitor afresh (design notes). It powers up from 0 V, holds the corner's rail
 for 60 us, ramps down to 0.4 V and back at 0.2 mV/us between 1.12 V and 0.96 V, 0.4 mV/us below and
 10 mV/us above, and reads the thresholds at RST_N. The comparator's lag on that ramp reads the falling
-threshold about 1.5 mV low and the rising one about as much high, and ready's falling level at ss_cold about 6 mV low. `benches/dc_ramp.py` runs the deck
+threshold about 1.5 mV low and the rising one about as much high, and ready's falling level at ss_cold about 6 mV low (schematic, `signoff sim` runs of 2026-12-25 in the design notes). `benches/dc_ramp.py` runs the deck
 and, when ngspice stops a run on a time step, runs it again whole with another integration setting;
 the bench prints how many attempts it took (`ramp_attempts`).
 
