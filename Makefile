@@ -35,7 +35,7 @@ crossings:
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml bg_dc cmp_dc div_dc flt_delay out_lowrail --corner $$corner \
+	  signoff sim benches/crossings.toml bg_dc cmp_dc div_dc flt_delay out_lowrail --corner $$corner \
 	    --out build/crossings/$$corner | tee build/crossings/$$corner.log || exit 1; \
 	done
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.rst

@@ -7,6 +7,7 @@
 .param bank_start=28u
 .csparam quiet_from=28.3u
 .csparam quiet_to=31.9u
+.csparam stop_time=88u
 .save v(src) v(vmon) v(rst_n) v(xdut.good) i(Vbank_sense)
 
 * Power-up to 1.15 V, dips of 50 ns at half depth every 500 ns from 32 us, then down to 0.95 V in 1 us
@@ -16,7 +17,9 @@ Vdips src_pwl base PULSE(0 -0.25 32u 10n 10n 40n 500n 100)
 
 .include benches/search.ctl
 .control
-tran 10n 88u
+tran 10n $&stop_time
+let run_end = time[length(time)-1]
+echo "dips $&run_end $&stop_time" >> reached.txt
 .endc
 .include benches/bounce.ctl
 .control

@@ -18,6 +18,8 @@ Vsrc src_pwl 0 PWL(0 0 10u {vdd} 30u {vdd} 31u 0.90 37u 0.90 38u {vdd} 58u {vdd}
 .include benches/search.ctl
 .control
 tran 2n $&stop_time
+let run_end = time[length(time)-1]
+echo "sequence $&run_end $&stop_time" >> reached.txt
 .endc
 .include benches/bounce.ctl
 .control

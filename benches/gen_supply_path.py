@@ -36,7 +36,8 @@ def run_snp2le(args):
     """Run snp2le in batch mode and return the netlist it wrote."""
     with tempfile.TemporaryDirectory() as folder:
         target = os.path.join(folder, "out.cir")
-        command = ["snp2le", "-b", "convert", *args, "--quiet", "-o", target]
+        # Run the snp2le of this interpreter, which need not be on PATH
+        command = [sys.executable, "-m", "snp2le", "-b", "convert", *args, "--quiet", "-o", target]
         env = dict(os.environ, QT_QPA_PLATFORM="offscreen")
         result = subprocess.run(command, capture_output=True, text=True, env=env)
         if result.returncode != 0 or not os.path.exists(target):

@@ -17,6 +17,8 @@ Vsrc src 0 PWL(0 0 10u {vdd})
 
 .control
 tran 10n $&idd_to
+let run_end = time[length(time)-1]
+echo "idd $&run_end $&idd_to" >> reached.txt
 meas tran idd_avg avg i(Vmon_sense) from=$&idd_from to=$&idd_to
 meas tran rst_low min v(rst_n) from=$&idd_from to=$&idd_to
 meas tran rail_low min v(vmon) from=$&idd_from to=$&idd_to

@@ -378,28 +378,7 @@ def figures_por(folder):
                "vref_err_mv": abs(at_ramp_end - settled) * 1e3, "vref_v": settled,
                "vref_pp_mv": (max(settled_window) - min(settled_window)) * 1e3}
     figures.update(bounce_figures(folder))
-    totals = analysis_seconds(folder / "run.log")
-    if len(totals) < 2:
-        raise MeasureError("the log lacks the analysis time after the search or after the ramp")
-    figures["cpu_s"] = totals[-1]
-    figures["cpu_per_us_s"] = (totals[-1] - totals[-2]) / (time[-1] * 1e6)
     return figures
-
-
-def analysis_seconds(log):
-    """ngspice's running totals of analysis time, from each rusage report in the run's log."""
-    if not log.is_file():
-        raise MeasureError(f"{log.name} is missing")
-    totals = []
-    for line in log.read_text(errors="replace").splitlines():
-        if line.strip().startswith("Total analysis time (seconds)"):
-            try:
-                totals.append(float(line.split("=")[1]))
-            except (IndexError, ValueError) as error:
-                raise MeasureError(f"unreadable analysis time: {line!r}") from error
-    if not totals:
-        raise MeasureError("the log has no analysis time")
-    return totals
 
 
 def trip_level(table):

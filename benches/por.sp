@@ -16,6 +16,8 @@ Vsrc src_pwl 0 PWL(0 0 {tramp} 1.2)
 .include benches/search.ctl
 .control
 tran 2n $&stop_time
+let run_end = time[length(time)-1]
+echo "ramp $&run_end $&stop_time" >> reached.txt
 rusage time
 .endc
 .include benches/bounce.ctl

@@ -6,6 +6,7 @@
 .param ripple_amplitude=0 bank_start=28u
 .csparam quiet_from=28.3u
 .csparam quiet_to=29.9u
+.csparam stop_time=84u
 .save v(ramp) v(vmon) v(rst_n) v(stop_flag) i(Vbank_sense)
 
 * Ramp and ripple in series ahead of the board resistance
@@ -21,7 +22,13 @@ Bstop stop_flag 0 V = u(time-30u)*u(0.3-v(rst_n))
 * are written, because linearize would pad a stopped run with zeros.
 .control
 stop when v(stop_flag) > 0.5
-tran 10n 84u
+tran 10n $&stop_time
+let run_end = time[length(time)-1]
+let run_stop = $&stop_time
+if vecmax(v(stop_flag)) > 0.5
+  let run_stop = run_end
+end
+echo "clean $&run_end $&run_stop" >> reached.txt
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)
@@ -34,7 +41,13 @@ wrdata clean.txt ramp rail rst
 alterparam ripple_amplitude=0.05
 reset
 stop when v(stop_flag) > 0.5
-tran 10n 84u
+tran 10n $&stop_time
+let run_end = time[length(time)-1]
+let run_stop = $&stop_time
+if vecmax(v(stop_flag)) > 0.5
+  let run_stop = run_end
+end
+echo "rippled $&run_end $&run_stop" >> reached.txt
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)
@@ -44,7 +57,13 @@ alterparam ripple_amplitude=0
 alterparam bank_on=0
 reset
 stop when v(stop_flag) > 0.5
-tran 10n 84u
+tran 10n $&stop_time
+let run_end = time[length(time)-1]
+let run_stop = $&stop_time
+if vecmax(v(stop_flag)) > 0.5
+  let run_stop = run_end
+end
+echo "quiet $&run_end $&run_stop" >> reached.txt
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)

@@ -4,6 +4,8 @@ alterparam search=1
 alterparam bank_on=0
 reset
 tran 100n $&search_end
+let run_end = time[length(time)-1]
+echo "search $&run_end $&search_end" >> reached.txt
 let rail = v(vmon)
 let good = v(xdut.good)
 wrdata search.txt rail good

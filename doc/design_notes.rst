@@ -72,8 +72,9 @@ vref rises as the rail falls at ss_cold (open)
    ``rise_mv``). The amplifier's input pair (W 8 um, L 4 um) puts its tail near 0.31 V, and at
    ss_cold its diode-side device reaches the triode region first as the rail falls, which holds
    node b 3.6 mV above node a, multiplied by about R3/R1 at vref. A pair of W 2 um, L 16 um lowers
-   the tail by about 100 mV and gives 0.09 mV (``bg_dc``, ``signoff sim``, 2026-12-24); it is on the
-   branch ``reference-redesign`` with the rest of the redesign. It is listed in ``signoff/pending``.
+   the tail by about 100 mV and gives 0.09 mV (``bg_dc``, ``signoff sim``, 2026-12-24). That pair
+   came with the trial redesign of commit 0033043, which commit 1f82e86 reverted, so it is not on
+   main yet. It is listed in ``signoff/pending``.
 
 Ready's falling level at ss_cold and ff_hot (open)
    The replica tracks VBE, while the vref branch needs vref plus the mirror's saturation voltage
@@ -232,9 +233,9 @@ Trip points in the DC sweep
    ramp in time (next entry).
 
 Rail ramp in place of the DC sweep
-   The dc bench now ramps the rail in a transient: a power-up from 0 V in 10 us, 60 us at the top,
-   then down to 0.4 V and back at 0.2 mV/us between 1.12 V and 0.96 V, 2 mV/us below and 10 mV/us
-   above. Each latch flips from the state it held, and the operating point is the unpowered
+   The dc bench ramps the rail in a transient: a power-up from 0 V in 10 us, 60 us at the top,
+   then down to 0.4 V and back. The first version ran at 0.2 mV/us between 1.12 V and 0.96 V,
+   0.4 mV/us below and 10 mV/us above (see "A fast ramp and slow windows" for today's). Each latch flips from the state it held, and the operating point is the unpowered
    circuit. Near its trip the comparator regenerates slowly, so the ramp's lag moves the levels:
    on the first cut at tt the falling threshold read 1.0148 V at 0.2 mV/us, 1.0155 V at 0.1 mV/us
    and 1.0158 V at 0.05 mV/us, against 1.0163 V by DC continuation, and the rising one as much the
@@ -255,12 +256,100 @@ Time steps on the rail ramp
    the comparator's flip), with Gear integration and with Gear at reltol 1e-4. Each failure sits at
    a fixed time for a given setting, mostly where a latch flips or ready rises, and the node named
    changes (the amplifier's load node, the filter's NAND, branch A's bipolars); ``itl4`` of 50 or
-   100 did not move it, and another setting passes the same run. The bench is therefore run by
-   ``benches/dc_ramp.py``: steps of at most 0.1 us with Gear, and a run that stops is run again
-   whole with the trapezoid rule, then with Gear at reltol 1e-4. The figures are those of the first
-   run that finishes; the bench prints ``ramp_attempts``, and each attempt's log stays in the run's
-   folder. In the CI run of 2026-12-25 five of the 63 runs needed the second attempt (two at tt, one
-   without mismatch at ss_cold, two at ff_hot) and none a third.
+   100 did not move it, and another setting passes the same run. The bench was therefore run by a
+   script that runs a stopped run again whole with the next setting (Gear, the trapezoid rule, then
+   Gear at reltol 1e-4). In the CI run of 2026-12-25 five of the 63 runs needed the second attempt
+   (two at tt, one without mismatch at ss_cold, two at ff_hot) and none a third. Every transient
+   bench now runs this way (see "Every transient bench runs again on a stop").
+
+A fast ramp and slow windows
+   The slow ramp cost 93 CPU minutes in its 63 runs of a CI run (2026-12-25), most of it below
+   0.96 V. The bench now runs twice in each attempt. A fast ramp (4 mV/us below 1.12 V, 10 mV/us
+   above) finds both thresholds and ready's two levels. A second ramp then runs at the fast rates
+   except in a window around each level: 0.2 mV/us near the thresholds, as before, and 0.05 mV/us
+   near ready's levels. At 4 mV/us a false release window of 16 mV still lasts 4 us, as long as
+   ready's delay and the filter's together. The fast ramp reads each level late: in 63 runs (20
+   samples and the nominal deck at each corner, ``signoff sim`` of ``dc``, 2026-12-25) by 8.5 mV to
+   17.7 mV at the thresholds, 7.5 mV to 36.3 mV at ready's fall and 29.3 mV to 54.3 mV at ready's
+   rise, which waits out ready's delay. A level that the slow ramp reads outside its window, or
+   within 4 mV of where the slow part starts, widens that window and the slow ramp runs once more;
+   a level still outside fails the run. With windows that reached 25 mV, 35 mV and 55 mV past the
+   fast level on the late side, 9 of those 63 runs widened a window at ready's levels, each at the
+   cost of a whole slow ramp, so the windows now reach 28 mV, 45 mV and 65 mV, and 6 mV on the
+   other side.
+
+   The thresholds agree with the earlier ramp within 0.1 mV at each corner without mismatch
+   (1.0148 V and 1.0522 V at tt, 1.0222 V and 1.0569 V at ss_cold, 1.0126 V and 1.0518 V at
+   ff_hot). Steps of at most 0.1 us, 0.2 us and 0.3 us gave the same four levels within 0.1 mV
+   (nominal runs at the three corners, 2026-12-25), and the ramp now steps at most 0.25 us, which
+   cuts the points by more than half.
+
+   Ready's levels were read at two rates on the nominal decks (``signoff sim`` of ``dc``,
+   2026-12-25), at 0.1 mV/us and 0.05 mV/us in their windows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ready's fall, 0.1 and 0.05 mV/us
+        - Ready's rise, 0.1 and 0.05 mV/us
+      * - tt
+        - 0.6842 V, 0.6848 V
+        - 0.7250 V, 0.7231 V
+      * - ss_cold
+        - 0.8112 V, 0.8121 V
+        - 0.8264 V, 0.8251 V
+      * - ff_hot
+        - 0.5671 V, 0.5682 V
+        - 0.5898 V, 0.5887 V
+
+   Halving the rate moved each level by 0.6 mV to 1.9 mV. With a lag in proportion to the rate,
+   that is the lag left at 0.05 mV/us, within the 2 mV aimed at, so ready's windows run at
+   0.05 mV/us. The earlier ramp's 0.4 mV/us read ready's fall at ss_cold at 0.8074 V, 4.7 mV below
+   today's. Note that ready's rise at ss_cold at 0.1 mV/us first read 0.8414 V, when its window
+   started only 1 mV below that level: the rail had arrived fast, so the level was read too early
+   in the window. That run is what the 4 mV guard and the widening catch.
+
+Every transient bench runs again on a stop
+   signoff voids a run whose log holds any ngspice error, even when a later analysis of the same
+   ngspice run finishes: a deck whose first ``tran`` stopped on 'timestep too small' and whose
+   second finished gave no figure (``signoff sim`` of a test deck outside the project,
+   2026-12-25). A retry inside the deck's control block therefore cannot help. Every transient
+   bench (the whole-monitor benches and the block benches) is now a command bench run by
+   ``benches/run_bench.py``, which gives each attempt its own folder and ngspice run. Each deck
+   records in ``reached.txt`` the last time point and the stop time of each analysis (the ripple
+   bench's runs, which stop on purpose after the trip, record their stop), and an attempt counts
+   only when ngspice exits cleanly, prints no error and every analysis reached its stop. Otherwise
+   the next setting runs: the deck's own first (Gear for the dc bench, Gear at reltol 1e-4 for the
+   block benches that used it, the trapezoid rule for the rest), then the others of the trapezoid
+   rule, Gear, and Gear at reltol 1e-4. Every bench prints ``attempts`` and ``cpu_s``, the CPU
+   seconds of all its attempts. The corner's header is included after the deck, because ngspice
+   keeps the last value of a parameter, so a ramp time or off time given by ``--at`` replaces the
+   deck's default.
+
+Where the bipolars stop the time step
+   The por bench at ff_hot with a 1 us ramp stopped at 14.57 us on 'timestep too small' in branch
+   A's first npn13G2 unit. The stop lay in the threshold search, with the bank stopped and steps
+   of up to 100 ns, 4.6 us after the rail reached 1.32 V, while the first cut's reference came
+   back from its start-up kick. The same deck without the search finished, and so did the search
+   with Gear, with Gear at reltol 1e-4, with ``chgtol`` of 1 pC or with ``xmu`` of 0.4 (``ngspice``
+   runs of the ``signoff`` deck, 2026-12-25). The search is the same for every ramp time, so the
+   1 us ramp's breakpoint alone moved the steps onto the failing one. Through the runner the run
+   finished on its second attempt, with Gear (``signoff sim`` of ``por`` at ff_hot with
+   ``--at tramp=1e-6``, 2026-12-25, 262 CPU seconds in all); it is outside CI.
+
+   In 63 dc runs with steps of up to 0.25 us (``signoff sim`` of ``dc``, 2026-12-25), 9 first
+   attempts stopped and all finished on the second. Six stopped in branch A's first unit, one in the
+   headroom replica's unit, and two at the comparator's output and the amplifier's load node. Each
+   stop came where the reference starts: in the power-up, 10.7 us to 17.5 us, or where the rail
+   climbs back through about 0.7 V. Every stop in branch A named its first unit of 16, with and
+   without mismatch, so the name does not single out one device. The kit's own issue tracker shows
+   the same failure ("Convergence issues in transient simulation with switched HBT devices", IHP
+   Open PDK): npn13G2's VBIC instance stops at large steps where the device switches, and the
+   reporter found only steps below 30 ns to converge. The
+   units already run without self-heating (``selft=0``). No circuit change was made for it; the
+   runner's retry covers it, and the start-up's redesign will change the events at which it
+   happens.
 
 vref filter and slower clock taken out (open)
    vref was routed to the comparator through a filter matched to the tap's (rhigh of 1.4 MOhm into
@@ -283,9 +372,8 @@ Reference redesign held back (open)
    sign-off on 2026-12-24, stopped after 20 minutes, showed falling thresholds from 0.927 V to
    1.167 V and negative hysteresis in some samples, where the sweep's restarts solve the new
    start-up latch afresh, and four of 62 dc runs had not finished. The rows vth_fall and
-   hysteresis, met with the first cut, would have been missed, so the redesign is kept on the
-   branch ``reference-redesign`` and main keeps the first cut's reference until the dc bench's
-   restarts are solved with it.
+   hysteresis, met with the first cut, would have been missed, so the redesign (commit 0033043)
+   was reverted (commit 1f82e86), and main keeps the first cut's reference.
 
    With the dc bench on the ramp, the redesign (with the amplifier's loads at 50 um2) gave falling
    thresholds of 0.999 V to 1.053 V and hysteresis of 31 mV to 45 mV over 20 samples at each
@@ -295,8 +383,9 @@ Reference redesign held back (open)
    deck and corner each time (function at ff_hot; brownout at ff_hot, por's 100 us ramp at ss_cold
    and bg_dc at ss_cold), after ``xmu`` of 0.4 and moving ready's hysteresis switch had cleared the
    first ones. Five samples in 20 at tt also released RST_N near 0.5 V on the ramp's way up, where
-   the reference sits part-started and neither of ready's sensors reports. The redesign therefore
-   stays on the branch ``reference-redesign-2``, and main keeps the first cut's reference.
+   the reference sits part-started and neither of ready's sensors reports. That second trial was
+   never committed, so it is not in the project and its figures are the only record of it. Main
+   keeps the first cut's reference.
 
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input

@@ -76,9 +76,9 @@ First review of the plan
    * - 8
      - The CPU time of one CI pass was never summed.
      - Moderate
-     - The por bench prints its CPU time per simulated microsecond, and the README records CI's
-       wall time and the slowest run.
-     - Bench ``por`` (figures ``cpu_s`` and ``cpu_per_us_s``).
+     - Every transient bench prints the CPU seconds of its run (``cpu_s``), and the README records
+       CI's wall and CPU time and each bench's share.
+     - Figure ``cpu_s`` of every transient bench, and the README's simulation-time table.
    * - 9
      - VBE near 0.52 V lies below the 0.65 V to 0.96 V for which the kit's VBIC card was fitted.
      - Minor
@@ -207,7 +207,7 @@ Review of the first cut
        input to that of the tap, but was taken out again with the first cut's reference (design
        notes). On the redesigned reference, which drops the start node's pull-up gate on vref,
        vref itself carried 1.3 mV instead of 28 mV (por bench at tt, ``signoff sim``, 2026-12-24,
-       branch ``reference-redesign``).
+       on the trial redesign of commit 0033043, which commit 1f82e86 reverted).
      - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints vref's
        peak-to-peak at the bank's clock once settled (``vref_pp_mv``).
 
@@ -255,3 +255,50 @@ Review of the revised plan
      - The por bench takes the settled value 20 us after the ramp's end, and averages both values
        over two whole periods of the bank's clock.
      - Row ``ref_startup`` at both ramps and every corner.
+
+Review of the revised low-supply plan and of the benches
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - 240 CPU minutes on a 2-core machine fill CI's 120 minutes exactly, and the runs still to come
+       (the extracted core, the overdriven start, the model, a layout fault) add about 120 CPU
+       minutes to the 220 of the CI run of 2026-12-25.
+     - Serious
+     - The benches are budgeted at 170 CPU minutes. The dc bench finds its four levels on a fast
+       ramp and runs slowly only in windows around them, with steps of up to 0.25 us, which took its
+       63 runs from 93 CPU minutes to about a quarter of that (design notes). Planted circuit faults
+       aim at rows of one run at tt.
+     - CI's wall and CPU time and each bench's CPU time in the README, from the CI run that made
+       them; ``ci_time`` and ``cpu_time`` stay in ``signoff/pending`` while they are missed.
+   * - 29
+     - The por bench at ff_hot with a 1 us ramp stopped on 'timestep too small' in branch A's
+       bipolars, and only the dc bench ran a stopped run again, so any deck could lose its figures
+       at a new corner, sample or layout.
+     - Serious
+     - Every transient bench runs through ``benches/run_bench.py``: a run that stops or ends short
+       of an analysis's stop time runs again whole with the next integration setting, and the bench
+       prints its attempts. The stops sit where npn13G2 switches on at large steps, as the kit's
+       issue tracker reports (design notes).
+     - Every row at every corner in CI, with ``attempts`` printed by every bench; the por bench at
+       ff_hot with a 1 us ramp finished on its second attempt (``signoff sim``, 2026-12-25, outside
+       CI); known-answer tests of the retry with a stand-in for ngspice.
+   * - 31
+     - A faster ramp reads ready's fall lower (0.795 V at 2 mV/us against 0.807 V at 0.4 mV/us at
+       ss_cold), so speeding up the dc bench could meet the 0.80 V row with no change in the
+       circuit.
+     - Serious
+     - Ready's levels are read in windows at 0.05 mV/us. On the nominal decks, halving the rate from
+       0.1 mV/us moved them by 0.6 mV to 1.9 mV, so they lie within about 2 mV of their level at
+       zero rate (design notes). A level read where the rail moved fast fails the run or widens
+       its window.
+     - Rows ``ready_fall`` and ``ready_margin`` at every corner; the two-rate table in the design
+       notes; known-answer tests of the windows.

@@ -214,23 +214,6 @@ def test_bounce_lacking_a_scalar_fails(tmp_path):
         measure.bounce_figures(tmp_path)
 
 
-def test_analysis_seconds_keeps_every_total(tmp_path):
-    print("checking that every analysis total of the log is read in order")
-    log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 5.5\nnoise\n  Total analysis time (seconds) = 40.25\n")
-    assert measure.analysis_seconds(log) == pytest.approx([5.5, 40.25])
-
-
-@pytest.mark.parametrize("text", [None, "no report here\n", "Total analysis time (seconds) = fast\n"])
-def test_analysis_seconds_missing_or_garbled_fails(tmp_path, text):
-    print(f"checking that a log of {text!r} fails")
-    log = tmp_path / "run.log"
-    if text is not None:
-        log.write_text(text)
-    with pytest.raises(measure.MeasureError):
-        measure.analysis_seconds(log)
-
-
 # Threshold search
 
 def test_search_thresholds_known_answer(tmp_path):
@@ -652,7 +635,7 @@ def por_vref():
     return sorted(ripple.items())
 
 
-def por_files(folder, release=20e-6, totals=(5.0, 20.2), ramp_scalars=None, stop=30.4e-6, pulses=()):
+def por_files(folder, release=20e-6, ramp_scalars=None, stop=30.4e-6, pulses=()):
     search_file(folder)
     write_bounce(folder)
     source = [(0.0, 0.0), (RAMP_TIME, 1.2)]
@@ -670,12 +653,10 @@ def por_files(folder, release=20e-6, totals=(5.0, 20.2), ramp_scalars=None, stop
     if ramp_scalars is None:
         ramp_scalars = f"ramp_time_s {RAMP_TIME}\nbank_period_s {BANK_PERIOD}\n"
     (folder / "ramp.txt").write_text(ramp_scalars)
-    lines = [f"Total analysis time (seconds) = {total}" for total in totals]
-    (folder / "run.log").write_text("\n".join(["Circuit: por"] + lines) + "\n")
 
 
 def test_por_known_answer(tmp_path):
-    print("checking hold, release, reference error and ripple, and the time per microsecond")
+    print("checking hold, release, reference error and ripple")
     por_files(tmp_path)
     figures = measure.figures_por(tmp_path)
     print("por figures", figures)
@@ -688,16 +669,6 @@ def test_por_known_answer(tmp_path):
     assert figures["vref_pp_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["bounce_mv"] == pytest.approx(80.0)
     assert figures["bank_peak_ma"] == pytest.approx(30.0)
-    assert figures["cpu_s"] == pytest.approx(20.2)
-    assert figures["cpu_per_us_s"] == pytest.approx(15.2 / 30.4)
-
-
-def test_por_reads_the_last_two_totals(tmp_path):
-    print("checking that the search's and the ramp's totals are the last two")
-    por_files(tmp_path, totals=(1.0, 5.0, 20.2))
-    figures = measure.figures_por(tmp_path)
-    assert figures["cpu_s"] == pytest.approx(20.2)
-    assert figures["cpu_per_us_s"] == pytest.approx(15.2 / 30.4)
 
 
 def test_por_reference_error_in_both_directions(tmp_path):
@@ -727,14 +698,6 @@ def test_por_early_release_is_negative(tmp_path):
     figures = measure.figures_por(tmp_path)
     assert figures["release_us"] == pytest.approx(-1.0, abs=0.005)
     assert figures["rst_peak_v"] > 0.5
-
-
-@pytest.mark.parametrize("totals", [(), (35.0,)])
-def test_por_without_two_cpu_reports_fails(tmp_path, totals):
-    print(f"checking that a log with {len(totals)} totals fails")
-    por_files(tmp_path, totals=totals)
-    with pytest.raises(measure.MeasureError):
-        measure.figures_por(tmp_path)
 
 
 @pytest.mark.parametrize("scalars", [None, "ramp_time_s 1e-05\n", "ramp_time_s 1e-05\nbank_period_s 160n\n"])

@@ -11,12 +11,13 @@ XMB ibn ibn 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
-option gear reltol=1e-4
 save v(setpoint) v(vdd) v(vref) v(xbg.gate) i(vdd) i(vib) v(ready) v(xbg.xcore.sense)
 
 * settle, then ramp the rail down slowly
 echo "bg_dc: ramping the rail down"
 tran 0.5u 940u
+let run_end = time[length(time)-1]
+echo "ramp $&run_end 940e-6" >> reached.txt
 
 * measure ready's delay after the core first carries its current
 meas tran t_sense when v(xbg.xcore.sense)=0.3 fall=1

@@ -1,6 +1,5 @@
 * Comparator trip points and hysteresis
 .include ip/bod_comparator.spice
-.options gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -17,6 +16,8 @@ save v(inp) v(out) v(vdd) i(Vdd)
 
 * sweep inp up and down at 0.5 mV/us
 tran 50n 420u
+let run_end = time[length(time)-1]
+echo "sweep $&run_end 420e-6" >> reached.txt
 let half = v(vdd)[0]/2
 set halfv = $&half
 meas tran tup find v(inp) when v(out)=$halfv rise=1
@@ -36,6 +37,8 @@ echo "idd_na = $&idd_na"
 * repeat at 0 C
 option temp=0
 tran 50n 420u
+let run_end = time[length(time)-1]
+echo "sweep_0c $&run_end 420e-6" >> reached.txt
 meas tran tup0 find v(inp) when v(out)=$halfv rise=1
 meas tran tdn0 find v(inp) when v(out)=$halfv fall=1
 let hyst_0c_mv = (tup0 - tdn0)*1000
@@ -44,6 +47,8 @@ echo "hyst_0c_mv = $&hyst_0c_mv"
 * repeat at 70 C
 option temp=70
 tran 50n 420u
+let run_end = time[length(time)-1]
+echo "sweep_70c $&run_end 420e-6" >> reached.txt
 meas tran tup70 find v(inp) when v(out)=$halfv rise=1
 meas tran tdn70 find v(inp) when v(out)=$halfv fall=1
 let hyst_70c_mv = (tup70 - tdn70)*1000

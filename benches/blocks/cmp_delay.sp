@@ -1,6 +1,5 @@
 * Comparator delay at 20 mV overdrive
 .include ip/bod_comparator.spice
-.options gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -21,6 +20,8 @@ save v(out) v(vdd) i(Vdd)
 
 * step inp across inn at the corner's supply
 tran 10n 25u
+let run_end = time[length(time)-1]
+echo "step $&run_end 25e-6" >> reached.txt
 let half = v(vdd)[0]/2
 meas tran trise when v(out)=$&half rise=1
 meas tran tfall when v(out)=$&half fall=1
@@ -38,6 +39,8 @@ echo "idd_low_na = $&idd_low_na"
 * repeat at the 0.85 V dip floor
 alter Vdd dc=0.85
 tran 10n 25u
+let run_end = time[length(time)-1]
+echo "step_085 $&run_end 25e-6" >> reached.txt
 meas tran trise085 when v(out)=0.425 rise=1
 meas tran tfall085 when v(out)=0.425 fall=1
 let tpd_rise085_us = (trise085 - 5.001u)*1e6

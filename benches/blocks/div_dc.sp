@@ -1,5 +1,4 @@
 * Divider ratio, current and tap time constant
-.options gear reltol=1e-4
 
 * supply steps from 90 % to full at 2 us
 Vdd vdd 0 pwl(0 {0.9*vdd} 2u {0.9*vdd} 2.001u {vdd} 12u {vdd})
@@ -14,6 +13,8 @@ Xdut vdd vss tap bod_divider
 set num_threads=1
 save v(tap) v(vdd) i(Vdd)
 tran 5n 12u
+let run_end = time[length(time)-1]
+echo "step $&run_end 12e-6" >> reached.txt
 
 * read the settled ratio and current
 meas tran vtap find v(tap) at=12u

@@ -1,4 +1,4 @@
-Glitch filter and reset output delay
+* Glitch filter and reset output delay
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -18,6 +18,8 @@ cwire rst_n 0 200f
 .control
 save v(vdd) v(good) v(rst_n)
 tran 5n 14u
+let run_end = time[length(time)-1]
+echo "pulse $&run_end 14e-6" >> reached.txt
 let half = v(vdd)[0] / 2
 meas tran tgood_fall when v(good)=half fall=1
 meas tran trst_fall when v(rst_n)=half fall=1

@@ -1,4 +1,4 @@
-Glitch filter under a train of comparator glitches
+* Glitch filter under a train of comparator glitches
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -18,6 +18,8 @@ cwire rst_n 0 200f
 .control
 save v(vdd) v(rst_n) v(x1.filt)
 tran 5n 54u
+let run_end = time[length(time)-1]
+echo "train $&run_end 54e-6" >> reached.txt
 linearize v(vdd) v(rst_n) v(x1.filt)
 
 * count falling crossings of half the rail

@@ -1,4 +1,4 @@
-Reset output after a short power interruption
+* Reset output after a short power interruption
 * collapse the rail in 100 ns, hold it at 0 V for 1 us, ramp it up in 10 us
 vdd vdd 0 pwl(0 {vdd} 2u {vdd} 2.1u 0 3.1u 0 13.1u {vdd})
 vss vss 0 0
@@ -19,6 +19,8 @@ cwire rst_n 0 200f
 .control
 save v(vdd) v(rst_n) v(x1.filt)
 tran 5n 14u
+let run_end = time[length(time)-1]
+echo "interruption $&run_end 14e-6" >> reached.txt
 
 * judge the ramp from 0.4 V to 1.0 V
 meas tran t_low when v(vdd)=0.4 rise=1 from=3.1u

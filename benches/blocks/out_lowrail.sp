@@ -1,4 +1,4 @@
-Reset output on a rising rail
+* Reset output on a rising rail
 * ramp the rail from 0 to 1.2 V in 10 us
 vdd vdd 0 pwl(0 0 10u 1.2 12u 1.2)
 vss vss 0 0
@@ -19,6 +19,8 @@ cwire rst_n 0 200f
 .control
 save v(vdd) v(rst_n)
 tran 5n 12u
+let run_end = time[length(time)-1]
+echo "ramp $&run_end 12e-6" >> reached.txt
 meas tran rst_peak max v(rst_n) from=3.333u to=8.833u
 echo "rst_peak_v = $&rst_peak"
 .endc

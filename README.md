@@ -107,11 +107,21 @@ ramps down through the falling threshold and back up at 0.5 mV/us, read at the c
 
 The dc bench ramps the rail in time rather than sweeping it in DC, because at each trip point a DC
 sweep had to solve the monitor afresh (design notes). It powers up from 0 V, holds the corner's rail
-for 60 us, ramps down to 0.4 V and back at 0.2 mV/us between 1.12 V and 0.96 V, 0.4 mV/us below and
-10 mV/us above, and reads the thresholds at RST_N. The comparator's lag on that ramp reads the falling
-threshold about 1.5 mV low and the rising one about as much high, and ready's falling level at ss_cold about 6 mV low (schematic, `signoff sim` runs of 2026-12-25 in the design notes). `benches/dc_ramp.py` runs the deck
-and, when ngspice stops a run on a time step, runs it again whole with another integration setting;
-the bench prints how many attempts it took (`ramp_attempts`).
+for 60 us, ramps down to 0.4 V and back, and reads the thresholds and ready's levels at RST_N and
+ready. Each run ramps twice: a fast ramp (4 mV/us, 10 mV/us above 1.12 V) finds the four levels,
+then a second ramp runs at 0.2 mV/us near each threshold and at 0.05 mV/us near each of ready's
+levels, and fast elsewhere. A level that the second ramp reads where the rail moved fast widens its
+window and the ramp runs again. On the slow windows the comparator's lag reads the falling
+threshold about 1.5 mV low and the rising one about as much high, and ready's levels lie within
+about 2 mV of their level at zero rate (schematic, `signoff sim` runs of 2026-12-25 in the design
+notes).
+
+Every transient bench, the block benches included, is run by `benches/run_bench.py`. Each deck
+records whether every analysis reached its stop time. When ngspice stops a run (mostly on
+'timestep too small' where the npn13G2 units switch on) or an analysis ends short, the runner runs
+it again whole, in a folder of its own, with the next integration setting (trapezoidal, Gear, Gear
+at reltol 1e-4, each bench starting with its own). A run that no setting finishes fails. Every bench
+prints its `attempts` and the CPU seconds of all of them (`cpu_s`).
 
 ## Simulation time
 
@@ -141,7 +151,11 @@ design notes).
 
 ## Commands
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 with pytest and snp2le, and `signoff`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Python 3 and `signoff`. `.ci/run` makes its own
+Python environment in `build/venv` (installing the system's venv package with apt if it is missing),
+installs pytest and snp2le 0.1.18 into it and runs `make test` with it, so it works with any Python 3,
+an externally managed system Python included. Outside CI, give `make` that interpreter, for example
+`make unit PYTHON=build/venv/bin/python`.
 
 | Command | What it does |
 |---|---|
@@ -158,6 +172,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 The block benches in `benches/blocks/` (comparator trip points and delay, divider, filter delay and glitch
 train, output at a low rail, filter interruption, reference temperature drift) have no rows, so
 `signoff run` does not run them. Run one with `signoff sim signoff/bod.toml BENCH --corner tt`.
+`make crossings` runs them through `benches/crossings.toml`, which adds the crossings of the ranges as
+corners and lies outside `signoff/`, because CI signs off every configuration in `signoff/`.
 
 ## Documents
 
