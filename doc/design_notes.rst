@@ -151,7 +151,10 @@ Solver time
    sign-off configuration) brought it to about 17 s per microsecond at tt. A reltol of 2e-3 for the
    transient alone saved about a fifth, but the transient's own operating point then failed at
    ff_hot, so the default is kept. A damped package model or a sine clock saved less and was not
-   kept. The 144 separate npn13G2 instances cost about a third of every time step.
+   kept. The 144 separate npn13G2 instances cost about a third of every time step. ``xmu`` of 0.4
+   cut the por bench's run at ff_hot from 116 s to 72 s, but its numerical damping took the bounce
+   at the monitor's pin from 135 mV to 121 mV (``ngspice`` runs of the ``signoff`` deck,
+   2026-12-25), so it is not used.
 
 Bank clock and time step
    After each bank edge the package inductance rings against the decoupling for about 40 ns, and

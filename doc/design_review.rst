@@ -188,9 +188,9 @@ Review of the first cut
      - The bank runs at 6.25 MHz, the interruption rides on the function bench and the
        reference's start-up on the por bench, the windows are as short as the figures allow, and
        the DC sweep steps finely only near the levels.
-     - CI's wall time and each bench's CPU time in the README. The dc bench's ramp took CI to
-       38.7 minutes of wall time and 220 minutes of CPU (CI run of 2026-12-25), so the 30 minutes
-       on 8 cores is missed again and listed in ``signoff/pending`` (``ci_time``).
+     - CI's wall time and each bench's CPU time in the README. The dc bench's first slow ramp took
+       CI to 38.7 minutes of wall time and 220 minutes of CPU; with its fast ramp and slow windows
+       CI took 26.8 minutes and 136 CPU minutes (CI run of 2026-12-25, commit 2178fd3).
    * - 16
      - The comparator's latch kicks back into vref through the input pair's gate-drain
        capacitance.
@@ -275,10 +275,11 @@ Review of the revised low-supply plan and of the benches
      - Serious
      - The benches are budgeted at 170 CPU minutes. The dc bench finds its four levels on a fast
        ramp and runs slowly only in windows around them, with steps of up to 0.25 us, which took its
-       63 runs from 93 CPU minutes to about a quarter of that (design notes). Planted circuit faults
-       aim at rows of one run at tt.
-     - CI's wall and CPU time and each bench's CPU time in the README, from the CI run that made
-       them; ``ci_time`` and ``cpu_time`` stay in ``signoff/pending`` while they are missed.
+       63 runs from 5,585 s to 1,699 CPU seconds (design notes). Planted circuit faults aim at rows
+       of one run at tt.
+     - CI's wall and CPU time and each bench's CPU time in the README: 26.8 minutes and 136 CPU
+       minutes (CI run of 2026-12-25, commit 2178fd3). ``cpu_time`` stays in ``signoff/pending``,
+       because the longest transient runs take 6 to 9 CPU minutes.
    * - 29
      - The por bench at ff_hot with a 1 us ramp stopped on 'timestep too small' in branch A's
        bipolars, and only the dc bench ran a stopped run again, so any deck could lose its figures

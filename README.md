@@ -49,7 +49,7 @@ own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.000 V to 1.041 V | 1.007 V to 1.047 V | 0.998 V to 1.040 V |
-| Hysteresis (20 samples) | 20 mV to 60 mV | 32.3 mV to 40.6 mV | 29.7 mV to 38.0 mV | 34.5 mV to 42.5 mV |
+| Hysteresis (20 samples) | 20 mV to 60 mV | 32.2 mV to 40.5 mV | 29.6 mV to 37.9 mV | 34.5 mV to 42.4 mV |
 | Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.085 V at most | 1.082 V at most |
 | Trips under 100 dips to 0.90 V | 0 | 0 | 0 | 0 |
 | Assertions after the dips, own row | exactly 1 | 1 | 1 | 1 |
@@ -64,17 +64,19 @@ own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
 | Reference loop phase margin | at least 45 deg | 60.0 deg | 49.8 deg | 70.9 deg |
 | Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 470 mV, 6.2 mV | 319 mV, 7.2 mV | 433 mV, 4.3 mV |
 | Reset held after a 1 us interruption, own row | at most 0.1 V | 1.1 mV (1.1 mV after 10 us) | 0.6 mV | 2.0 mV |
-| Rail at which ready falls, own row | at most 0.80 V | 0.682 V | 0.807 V | 0.563 V |
-| Highest RST_N below the thresholds on the dc ramp, own row (20 samples) | at most 0.1 V | 0.705 V (5 of 20 above) | 0.0 V | 0.660 V (19 of 20 above) |
-| vref above the tap at ready's levels, own row (20 samples) | at least 30 mV | -82.5 mV (9 of 20 below) | 140.9 mV at least | -110.2 mV (all below) |
+| Rail at which ready falls, own row | at most 0.80 V | 0.685 V | 0.812 V | 0.568 V |
+| Highest RST_N below the thresholds on the dc ramp, own row (20 samples at tt) | at most 0.1 V | 0.695 V (5 of 20 above) | 0.006 V (bench logs) | 0.673 V (19 of 20 above, bench logs) |
+| vref above the tap at ready's levels, own row (20 samples at tt) | at least 30 mV | -81.9 mV (9 of 20 below) | 154.4 mV at least (bench logs) | -108.4 mV (all below, bench logs) |
 | Ready's delay, own row | at least 3 us | 5.8 us | 11.7 us | 4.7 us |
 | Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 21.1 mV | 0 mV |
 
 The falling threshold at tt is 1.015 V with 37.4 mV of hysteresis without mismatch, read on the dc
-bench's ramp (about 1.5 mV below the DC level, see the test environment), and the 20 samples at each
-corner have a sigma of 11.9 mV to 12.1 mV. The dc bench's ramp at the three corners is plotted below,
-from the same run. Five of its 63 runs stopped on a time step and finished on the second integration
-setting.
+bench's slow window (about 1.5 mV below the DC level, see the test environment), and the 20 samples at
+each corner have a sigma of 11.9 mV to 12.1 mV. The rows on RST_N at a low rail and on ready's margin
+take their 20 samples at tt alone, so their ss_cold and ff_hot figures above are read from the same
+run's dc bench logs (20 samples at each corner) and gate nothing there. The dc bench's ramp at the three
+corners is plotted below, from the same run (the slow windows of each run's second ramp). 13 of its 63
+runs stopped on a time step and finished on their second attempt; no window had to be widened.
 
 ![dc bench at the three corners](doc/dc_sweep.png)
 
@@ -125,29 +127,34 @@ prints its `attempts` and the CPU seconds of all of them (`cpu_s`).
 
 ## Simulation time
 
-The last `.ci/run` on a clean clone (2026-12-25, 8 cores) took 2,324 s of wall time and 13,214 s of
-user CPU time (220 minutes) with 48 s of system time, as `.ci/run` prints. That is within the 240 CPU
-minutes that a 2-core machine allows in CI's 120 minutes, but over the 30 minutes aimed at on 8 cores,
-which is listed in `signoff/pending`. The dc bench's ramp made the difference: its 63 runs took 5,585 s
-against 852 s for the DC sweep of the run before. The table below sums the wall time of each bench's
-runs in that CI run (from the run folders' file times), while eight ran at once.
+The last `.ci/run` on a clean clone (2026-12-25, 8 cores, only the system's Python on PATH and an
+empty HOME) took 1,611 s of wall time (26.8 minutes) and 8,159 s of user CPU time (136 minutes) with
+26 s of system time, as `.ci/run` prints. That meets the 30 minutes aimed at on 8 cores and the
+170 CPU minutes budgeted for the benches, so that a 2-core machine finishes CI in about 70 minutes.
+The dc bench's fast ramp and slow windows made the difference: its 63 runs took 1,699 CPU seconds
+against 5,585 s of wall time on the earlier slow ramp. The table below sums the CPU seconds that each
+bench prints (`cpu_s`, all attempts of ngspice included) in that CI run, while eight ran at once.
 
-| Bench | Runs | Time in all | Longest run |
-|---|---|---|---|
-| dc | 63 | 5,585 s | 172 s (ff_hot sample 20, two attempts) |
-| dips | 3 | 1,348 s | 460 s (ff_hot) |
-| brownout | 3 | 256 s | 97 s (ff_hot) |
-| por | 6 | 2,158 s | 610 s (ff_hot, 100 us ramp) |
-| ripple | 3 | 1,215 s | 450 s (ff_hot) |
-| idd | 4 | 232 s | 62 s (ff_hot) |
-| function | 4 | 2,007 s | 546 s (ff_hot) |
-| loop, bg_dc | 6 | 22 s | 5 s |
-| planted fault (function at tt) | 1 | 448 s | 448 s |
-| Sum | 93 | 13,271 s | |
+| Bench | Runs | CPU in all | Longest run | Runs that needed a second attempt |
+|---|---|---|---|---|
+| dc | 63 | 1,699 s | 54 s (ff_hot sample 15) | 13 |
+| dips | 3 | 1,051 s | 369 s (ff_hot) | 0 |
+| brownout | 3 | 198 s | 72 s (ff_hot) | 0 |
+| por | 6 | 1,808 s | 514 s (ff_hot, 100 us ramp) | 0 |
+| ripple | 3 | 1,000 s | 367 s (ff_hot) | 0 |
+| idd | 4 | 215 s | 63 s (ff_hot) | 0 |
+| function | 4 | 1,756 s | 489 s (ff_hot) | 0 |
+| bg_dc | 3 | 9 s | 3 s | 0 |
+| Sum of the benches | 89 | 7,736 s | | 13 |
+| planted fault (function at tt) | 1 | 411 s of wall time | | |
 
-Each transient run is still over the 5 CPU minutes aimed at, which is listed in `signoff/pending`.
-A 4.17 MHz bank clock cut the function bench at tt by about 30 %, but was taken out again (see the
-design notes).
+The loop bench is a plain AC deck and takes a few seconds. Each transient run with the bank is still
+over the 5 CPU minutes aimed at (por, function, dips and ripple at ff_hot), which is listed in
+`signoff/pending`. The por bench at ff_hot with a 1 us ramp, outside the rows, finished on its second
+attempt with 262 CPU seconds (`signoff sim`, 2026-12-25). A 4.17 MHz bank clock cut the function bench
+at tt by about 30 %, but was taken out again (see the design notes). ngspice's `xmu` of 0.4 cut a
+whole-monitor run by about 40 %, but it damps the package's ringing numerically (the bounce at the
+pin fell from 135 mV to 121 mV at ff_hot), so it is not used.
 
 ## Commands
 
