@@ -154,18 +154,34 @@ def sweep_level(table, signal, direction):
     return max(found)
 
 
+def leaving_top(rail, what):
+    """Index at which a rail that powers up and holds its top first leaves it."""
+    top = max(rail) - 1e-3
+    reached = next(index for index, value in enumerate(rail) if value >= top)
+    leaving = next((index for index in range(reached, len(rail)) if rail[index] < top), None)
+    if leaving is None:
+        raise MeasureError(f"{what} never leaves its top")
+    return leaving
+
+
+def first_fall(time, rail, good, what):
+    """Time of the comparator's first fall after the rail leaves its top."""
+    leaving = leaving_top(rail, what)
+    if good[leaving] < 0.5 * rail[leaving]:
+        raise MeasureError(f"the comparator reports a low rail when {what} starts to fall")
+    falls = [point for point in relative_crossings(time, good, rail, 0.5, "fall") if point >= time[leaving]]
+    if not falls:
+        raise NoCrossing(f"the comparator never falls on {what}")
+    return falls[0]
+
+
 def read_sweep(folder):
     """Falling and rising halves of the rail's ramp: down from the top to the bottom, then back up.
 
     The ramp first powers up from 0 V and holds its top; that part is left out, so the halves start
     where the rail first leaves its top."""
     table = read_table(Path(folder) / "dc_sweep.txt")
-    rail = column(table, "rail")
-    top = max(rail) - 1e-3
-    reached = next(index for index, value in enumerate(rail) if value >= top)
-    leaving = next((index for index in range(reached, len(rail)) if rail[index] < top), None)
-    if leaving is None:
-        raise MeasureError("the rail never leaves its top")
+    leaving = leaving_top(column(table, "rail"), "the rail")
     table = {name: values[leaving - 1:] for name, values in table.items()}
     rail = column(table, "rail")
     bottom = rail.index(min(rail))
@@ -196,21 +212,11 @@ def search_thresholds(folder):
     only after the rail first leaves its top."""
     table = read_table(Path(folder) / "search.txt")
     time, rail, good = column(table, "time"), column(table, "rail"), column(table, "good")
-    top = max(rail) - 1e-3
-    reached = next(index for index, value in enumerate(rail) if value >= top)
-    leaving = next((index for index in range(reached, len(rail)) if rail[index] < top), None)
-    if leaving is None:
-        raise MeasureError("the search's rail never leaves its top")
-    if good[leaving] < 0.5 * rail[leaving]:
-        raise MeasureError("the comparator reports a low rail when the search's ramp starts")
-    start = time[leaving]
-    falls = [point for point in relative_crossings(time, good, rail, 0.5, "fall") if point >= start]
-    if not falls:
-        raise NoCrossing("the comparator never falls in the search")
-    rises = [point for point in relative_crossings(time, good, rail, 0.5, "rise") if point > falls[0]]
+    fall = first_fall(time, rail, good, "the search's rail")
+    rises = [point for point in relative_crossings(time, good, rail, 0.5, "rise") if point > fall]
     if not rises:
         raise NoCrossing("the comparator never rises again in the search")
-    return {"vth_fall_v": value_at(time, rail, falls[0]), "vth_rise_v": value_at(time, rail, rises[0])}
+    return {"vth_fall_v": value_at(time, rail, fall), "vth_rise_v": value_at(time, rail, rises[0])}
 
 
 def window_mean(x, y, start, stop):
@@ -302,6 +308,13 @@ def figures_dc(folder):
     levels.update(low_rail_figures(down, up, levels["vth_fall_v"], levels["vth_rise_v"]))
     levels.update(ready_margins(down, up, levels))
     return levels
+
+
+def figures_threshold(folder):
+    """Falling threshold at the comparator's output, after the rail first leaves its top."""
+    table = read_table(Path(folder) / "threshold.txt")
+    time, rail, good = column(table, "time"), column(table, "rail"), column(table, "good")
+    return {"vth_fall_v": value_at(time, rail, first_fall(time, rail, good, "the rail"))}
 
 
 def figures_dips(folder):
@@ -484,7 +497,7 @@ def figures_loop(folder):
 
 
 BENCHES = {
-    "dc": figures_dc, "dips": figures_dips, "brownout": figures_brownout, "por": figures_por,
+    "dc": figures_dc, "threshold": figures_threshold, "dips": figures_dips, "brownout": figures_brownout, "por": figures_por,
     "ripple": figures_ripple, "idd": figures_idd, "function": figures_function,
     "loop": figures_loop,
 }

@@ -1052,3 +1052,51 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "idd.txt").write_text("idd_a 1.25e-06\nrst_low_v 1.19\nrail_low_v 1.18\n")
     assert measure.main(["idd"]) == 0
     assert "idd_ua = 1.25\n" in capsys.readouterr().out
+
+
+# Threshold bench
+
+def threshold_file(folder, fall=FALL, top=1.2, start_low=False, falls=True):
+    """Power-up to the top, hold, then a ramp down to 0.96 V at 1 mV/us, with good following the rail."""
+    slope = 1e3
+    rail = [(0.0, 0.0), (10e-6, top), (40e-6, top), (40e-6 + (top - 0.96) / slope, 0.96)]
+    edge = 40e-6 + (top - fall) / slope
+    state = states([edge] if falls else [], high=not start_low)
+    stop = rail[-1][0]
+    rows = []
+    for time in corner_times(stop, rail, state):
+        level = sampled(rail, time)
+        rows.append((time, level, sampled(state, time) * level))
+    write_table(folder / "threshold.txt", ["time", "rail", "good"], rows)
+
+
+def test_threshold_known_answer(tmp_path):
+    print("checking the falling threshold read at the comparator's output")
+    threshold_file(tmp_path)
+    assert measure.figures_threshold(tmp_path)["vth_fall_v"] == pytest.approx(FALL, abs=1e-4)
+
+
+def test_threshold_skips_the_power_up(tmp_path):
+    print("checking that the comparator's rise during the power-up is not read as a threshold")
+    threshold_file(tmp_path, fall=1.05)
+    assert measure.figures_threshold(tmp_path)["vth_fall_v"] == pytest.approx(1.05, abs=1e-4)
+
+
+def test_threshold_without_a_fall_fails(tmp_path):
+    print("checking that a comparator that never falls gives no threshold")
+    threshold_file(tmp_path, falls=False)
+    with pytest.raises(measure.NoCrossing):
+        measure.figures_threshold(tmp_path)
+
+
+def test_threshold_starting_low_fails(tmp_path):
+    print("checking that a comparator low when the ramp starts fails")
+    threshold_file(tmp_path, start_low=True, falls=False)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_threshold(tmp_path)
+
+
+def test_threshold_missing_file_fails(tmp_path):
+    print("checking that a missing threshold file fails")
+    with pytest.raises(measure.MeasureError):
+        measure.figures_threshold(tmp_path)
