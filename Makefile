@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/bod.toml
 
-.PHONY: demo test unit signoff mismatch crossings supply npn clean
+.PHONY: demo test unit signoff mismatch share crossings supply npn clean
 
 demo:
 	signoff sim $(CONFIG) function --corner tt
@@ -21,13 +21,17 @@ signoff:
 	signoff run $(CONFIG) | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && exit $$status; exit 1
 
-# 200 mismatch samples of the DC sweep at each corner, outside CI
+# 200 mismatch samples of the falling threshold at each corner, on the threshold bench, outside CI
 mismatch:
 	rm -rf build/mismatch
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) dc --corner $$corner --samples 200 --out build/mismatch/$$corner || exit 1; \
+	  signoff sim benches/mismatch.toml threshold --corner $$corner --samples 200 --out build/mismatch/$$corner || exit 1; \
 	done
 	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_cold build/mismatch/ff_hot
+
+# Each device group's share of the threshold's sigma, 40 samples at tt, outside CI
+share:
+	$(PYTHON) benches/mismatch_share.py --samples 40
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot ff_cold ff_hot_low tt_res_bcs_hbt_wcs tt_res_wcs_hbt_bcs
@@ -35,8 +39,8 @@ crossings:
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml bg_dc cmp_dc div_dc flt_delay out_lowrail --corner $$corner \
-	    --out build/crossings/$$corner | tee build/crossings/$$corner.log || exit 1; \
+	  signoff sim benches/crossings.toml dc bg_dc cmp_dc div_dc flt_delay out_lowrail --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.log || exit 1; \
 	done
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.rst
 

@@ -12,6 +12,7 @@ CORNERS = {
     "tt_res_wcs_hbt_bcs": "tt, 27 C, 1.2 V, resistors worst case, bipolars best case",
 }
 FIGURES = {
+    "dc": ["vth_fall_v", "vth_rise_v", "hyst_mv", "ready_fall_v", "ready_rise_v"],
     "bg_dc": ["vref_v", "sag095_mv", "rise_mv", "vsg085_v", "ready_delay_us", "idd_na"],
     "cmp_dc": ["vtrip_up_mv", "vtrip_dn_mv", "hyst_mv", "idd_na"],
     "div_dc": ["ratio", "tau_us", "idd_na"],
@@ -47,7 +48,8 @@ def main(folder, output):
         "",
         "This page is written by ``benches/crossings.py`` from the run of ``make crossings`` on",
         f"{datetime.date.today().isoformat()}, on the schematic. Each block's shortest bench is run once at",
-        "the crossings of the specification's ranges that the three sign-off corners leave out.",
+        "the crossings of the specification's ranges that the three sign-off corners leave out, and",
+        "the dc bench once without mismatch.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
