@@ -5,57 +5,51 @@
 .subckt bod_bandgap_amp vdd vss inp inn out nbias
 
 * input pair
-* W/L of 0.5 keeps the tail low, so the output side stays in saturation down to about a 0.98 V rail at ss and 0 C
-XM1 load inp tail vss sg13_lv_nmos w=14u l=28u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XM2 out inn tail vss sg13_lv_nmos w=14u l=28u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XM1 load inp tail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 out inn tail vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * load mirror
-* The loads run about 100 mV below the mirror's source-gate voltage, so the output side leaves saturation first and vref sags rather than rises at a low rail
-* Narrower loads bring back the rise and a stuck state in which the pair leaves saturation at high current
-XM3 load load vdd vdd sg13_lv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM4 out load vdd vdd sg13_lv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Size each load for the whole tail at the mirror's gate voltage, to avoid a stuck state in which the pair leaves saturation at high current
+XM3 load load vdd vdd sg13_lv_pmos w=1.75u l=5u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+XM4 out load vdd vdd sg13_lv_pmos w=1.75u l=5u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 
-* tail, 3.5 times the bias diode
-XM5 tail nbias vss vss sg13_lv_nmos w=3.5u l=10u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* tail, seven times the bias diode
+XM5 tail nbias vss vss sg13_lv_nmos w=7u l=10u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 
 .ends bod_bandgap_amp
 
 .subckt bod_bandgap_core vdd vss gate a b vref ibias ready nbias
 
-* mirror, 115 nA units, Vsg near 0.48 V at 0.85 V, ss and 0 C
-* Longer units match better but lag, through their drain charge, at the loop's crossover
-XMA1 a gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA2 a gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMA3 a gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMB1 b gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMB2 b gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMB3 b gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMR1 vref gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMR2 vref gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMR3 vref gate vdd vdd sg13_lv_pmos w=3u l=20u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* bias outputs at a third of a unit
+* mirror, 50 nA units, Vsg near 0.5 V at 0.85 V, ss and 0 C
+XMA1 a gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA2 a gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA3 a gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1 b gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB2 b gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB3 b gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR1 vref gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2 vref gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR3 vref gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI1 ibias gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN1 nbias gate vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCW1 gate vss cparasitic c=50f
 
 * compensate the loop
-* The mirror gates, about 5 pF to the rail, set the dominant pole, so the gate line follows rail steps and the mirror current holds
-* Node b's capacitance puts a zero in the right half plane, because the loop senses V(b) - V(a), and a matching time constant at node a cancels it
-XCA a vss cap_cmim w=44u l=44u
+* Tie the capacitor to the rail, so the gate line follows rail steps and the mirror current holds
+XCC gate vdd cap_cmim w=55u l=55u
 
 * amplifier tail bias
 XMN2 nbias nbias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bipolar branches
 XQA a a vss vss bod_npn16
-* Keep R2A and R2B narrow, so their own capacitance stays small at nodes a and b
-XR2A a vss vss rhigh w=0.5u l=901u
-XR1 b c vss rhigh w=1.34u l=292u
+XR2A a vss vss rhigh w=0.5u l=2817u
+XR1 b c vss rhigh w=0.5u l=292u
 XQB c c vss vss bod_npn128
-XR2B b vss vss rhigh w=0.5u l=901u
+XR2B b vss vss rhigh w=0.5u l=2817u
 
 * output
-XR3 vref vss vss rhigh w=1.34u l=1713u
+XR3 vref vss vss rhigh w=0.5u l=1758u
 XCW2 vref vss cparasitic c=20f
 XCW3 ibias vss cparasitic c=20f
 
@@ -69,7 +63,7 @@ XQS2 conduct a vss vss npn13G2 Nx=1 selft=0
 XQS3 conduct a vss vss npn13G2 Nx=1 selft=0
 XQS4 conduct a vss vss npn13G2 Nx=1 selft=0
 * Keep the kick weak to limit the overshoot of the mirror current
-XMS gate start vss vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS gate start vss vss sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * check the headroom for ready
 * A replica branch of 50 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
