@@ -54,15 +54,15 @@ XMN2 nbias nbias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u
 XCA a vss cap_cmim w=26u l=26u
 
 * bipolar branches
-XQA a a vss vss bod_npn8
+XQA a a vss vss bod_npn4
 XR2A a vss vss rhigh w=0.5u l=1533u
 XR1 b c vss rhigh w=0.5u l=292u
-XQB c c vss vss bod_npn256
+XQB c c vss vss bod_npn128
 XR2B b vss vss rhigh w=0.5u l=1533u
 
 * output
 * Twice the width of R1 and R2, because R3's mismatch reaches vref in full
-XR3 vref vss vss rhigh w=1u l=2174u
+XR3 vref vss vss rhigh w=1u l=2140u
 XCW2 vref vss cparasitic c=20f
 XCW3 ibias vss cparasitic c=20f
 

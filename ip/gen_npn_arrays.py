@@ -2,7 +2,7 @@
 """Type out the bandgap's npn13G2 arrays as separate unit instances."""
 from pathlib import Path
 
-ARRAYS = {"bod_npn8": 8, "bod_npn256": 256}
+ARRAYS = {"bod_npn4": 4, "bod_npn128": 128}
 OUTPUT = Path(__file__).with_name("bod_npn_arrays.spice")
 
 
