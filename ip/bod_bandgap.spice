@@ -16,7 +16,7 @@ XM3 load load vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XM4 out load vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail, about six times the bias diode
-XM5 tail nbias vss vss sg13_lv_nmos w=9u l=10u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XM5 tail nbias vss vss sg13_lv_nmos w=4.5u l=10u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 .ends bod_bandgap_amp
 
