@@ -16,6 +16,13 @@ Xdivider vdd 0 tap bod_divider
 Xcomparator vdd 0 tap vref ibias good bod_comparator
 
 .control
+* Record the operating point, because a failed one falls back to a transient that can settle overdriven
+op
+let b_minus_a_mv = (v(b) - v(a))*1e3
+let vref_op_v = v(vref)
+echo "b_minus_a_mv $&b_minus_a_mv" > op.txt
+echo "vref_op_v $&vref_op_v" >> op.txt
+
 * Inject a voltage, then a current (Middlebrook's double injection)
 alterparam inject_v=1
 reset

@@ -484,7 +484,16 @@ def figures_function(folder):
     return figures
 
 
+# Largest V(b) - V(a) of a regulating loop at its operating point
+REGULATED_MV = 5.0
+
+
 def figures_loop(folder):
+    # Refuse a loop read about an operating point that does not regulate
+    point = required_scalars(Path(folder) / "op.txt", ("b_minus_a_mv", "vref_op_v"))
+    if abs(point["b_minus_a_mv"]) > REGULATED_MV:
+        raise MeasureError(f"the operating point does not regulate: V(b) - V(a) is {point['b_minus_a_mv']:.2f} mV "
+                           f"and vref {point['vref_op_v']:.4f} V")
     table = read_table(Path(folder) / "loop.txt")
     frequency, gain, phase = column(table, "frequency"), column(table, "gain_db"), column(table, "phase_deg")
     unity = crossings(frequency, gain, 0.0, "fall")
@@ -493,7 +502,8 @@ def figures_loop(folder):
     # Closed-loop settling constant of a loop dominated by one pole
     settle_us = 1e6 / (2 * math.pi * unity[0])
     return {"pm_deg": 180.0 + value_at(frequency, phase, unity[0]),
-            "ugf_khz": unity[0] / 1e3, "dc_gain_db": gain[0], "settle_us": settle_us}
+            "ugf_khz": unity[0] / 1e3, "dc_gain_db": gain[0], "settle_us": settle_us,
+            "b_minus_a_mv": point["b_minus_a_mv"], "vref_op_v": point["vref_op_v"]}
 
 
 BENCHES = {

@@ -997,7 +997,8 @@ def test_function_with_a_missing_or_garbled_run_fails(tmp_path, text):
 
 # Loop
 
-def single_pole(path, dc_gain, pole, second_pole=None):
+def single_pole(path, dc_gain, pole, second_pole=None, offset_mv=-0.8):
+    path.with_name("op.txt").write_text(f"b_minus_a_mv {offset_mv}\nvref_op_v 0.6516\n")
     rows = []
     for index in range(0, 121):
         frequency = 10 ** (1 + index * 0.05)
@@ -1033,6 +1034,26 @@ def test_loop_second_pole_near_unity(tmp_path):
 def test_loop_without_unity_gain_fails(tmp_path):
     print("checking that a loop gain that stays above 0 dB fails")
     single_pole(tmp_path / "loop.txt", 1e9, 100.0)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_loop(tmp_path)
+
+
+def test_loop_about_an_overdriven_point_fails(tmp_path):
+    print("checking that a loop read about an operating point that does not regulate fails")
+    single_pole(tmp_path / "loop.txt", 1000.0, 100.0, offset_mv=-11.6)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_loop(tmp_path)
+    single_pole(tmp_path / "loop.txt", 1000.0, 100.0, offset_mv=6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.figures_loop(tmp_path)
+    single_pole(tmp_path / "loop.txt", 1000.0, 100.0, offset_mv=4.0)
+    assert measure.figures_loop(tmp_path)["b_minus_a_mv"] == pytest.approx(4.0)
+
+
+def test_loop_without_its_operating_point_fails(tmp_path):
+    print("checking that a loop without its operating point fails")
+    single_pole(tmp_path / "loop.txt", 1000.0, 100.0)
+    (tmp_path / "op.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.figures_loop(tmp_path)
 
