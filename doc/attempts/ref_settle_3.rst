@@ -6,8 +6,8 @@ frequency) of 0.5 us or less at every corner.
 
 This trial took attempt 2 and doubled the amplifier's tail (W 9 um), which doubles the amplifier's
 transconductance. The netlist is commit 10536c0, reverted by commit ddd312b. The loop bench was
-run with its operating-point check (commit 4f0ae1d and later), which prints V(b) - V(a) and vref
-at the point about which the loop is read.
+run with the operating-point check that commit d4efd20 adds, which prints V(b) - V(a) and vref at
+the point about which the loop is read.
 
 .. list-table::
    :header-rows: 1
