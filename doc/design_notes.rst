@@ -16,7 +16,8 @@ Relaxation oscillation
    The loop oscillated with a period of 11.5 us and 9 degrees of phase margin, because its
    crossover at 475 kHz sat above poles at 0.3 to 1 MHz (node b with the amplifier's input gate,
    and the amplifier's load node). A 4.5 pF cap_cmim from the gate line to the rail and a smaller
-   amplifier load give 55 to 71 degrees.
+   amplifier load give 55 to 71 degrees. The resized reference drops that capacitor (``Loop
+   slower than 0.5 us``).
 
 Start-up overshoot
    The first kick device (W 0.5 um, L 1 um) pulled the gate line to 0.07 V and vref overshot to
@@ -67,21 +68,105 @@ Ready's delay
    capacitor is now the smallest cap_cmim (74 fF) with 17 nA, for 5.7 us at tt, 8.4 us at ss_cold and
    4.7 us at ff_hot (``bg_dc`` bench).
 
-vref rises as the rail falls at ss_cold (open)
-   At ss_cold vref peaks 21 mV above its settled value near a 0.85 V rail (``bg_dc`` bench,
-   ``rise_mv``). The amplifier's input pair (W 8 um, L 4 um) puts its tail near 0.31 V, and at
-   ss_cold its diode-side device reaches the triode region first as the rail falls, which holds
-   node b 3.6 mV above node a, multiplied by about R3/R1 at vref. A pair of W 2 um, L 16 um lowers
-   the tail by about 100 mV and gives 0.09 mV (``bg_dc``, ``signoff sim``, 2026-12-24). That pair
-   came with the trial redesign of commit 0033043, which commit 1f82e86 reverted, so it is not on
-   main yet. It is listed in ``signoff/pending``.
+vref rises as the rail falls at ss_cold
+   At ss_cold vref peaked 21 mV above its settled value near a 0.85 V rail (``bg_dc`` bench,
+   ``rise_mv``). The amplifier's input pair (W 8 um, L 4 um) put its tail near 0.31 V, and at
+   ss_cold its diode-side device reached the triode region first as the rail fell, which held
+   node b 3.6 mV above node a, multiplied by about R3/R1 at vref. The pair is now W 4 um, L 16 um,
+   which lowers the tail, and the loads (W 2 um, L 8 um) sit below the mirror's source-gate
+   voltage, so the output side leaves saturation first and vref sags rather than rises. The rise is
+   0 mV at tt and ff_hot and 0.34 mV at ss_cold (``signoff sim`` of ``bg_dc``, 2026-12-25, commit
+   03538c1).
+
+Where the threshold's sigma comes from
+   ``benches/mismatch_share.py`` (``make share``) copies the project once for each device group,
+   puts ``mm_ok=0`` on every kit device outside the group, and runs the threshold bench with the
+   same 40 samples at tt in each copy. The sigma of each copy's falling threshold is that group's
+   share. The shares add in squares only roughly, because 40 samples give each sigma to about
+   11 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - First cut (mV)
+        - Design on main (mV)
+      * - All devices
+        - 15.97
+        - 9.73
+      * - Amplifier pair
+        - 12.91
+        - 5.40
+      * - Mirror
+        - 9.64
+        - 4.77
+      * - Bipolar arrays
+        - 6.48
+        - 8.13
+      * - Amplifier loads
+        - 6.38
+        - 3.80
+      * - Reference resistors
+        - 3.12
+        - 2.61
+      * - Comparator
+        - 2.15
+        - 2.14
+      * - Divider
+        - 1.62
+        - 1.61
+      * - Amplifier tail and bias
+        - 0.67
+        - 0.32
+      * - Rest
+        - 0.14
+        - 0.16
+      * - Root sum of squares
+        - 18.97
+        - 12.11
+
+   The first cut's column is from ``make share`` at commit f932545 and the second at commit
+   03538c1, both 2026-12-25. The second column's 9.73 mV for all devices was a low draw: 100
+   samples with seed 1 gave 12.48 mV, close to the sum of the shares.
+
+Threshold sigma above 8 mV (open)
+   The first cut's threshold had a sigma near 16 mV, mostly from the amplifier's offset, which the
+   core multiplied by R3/R1 onto vref, and from the mirror running near weak inversion. A larger
+   bipolar ratio (4 against 128 units) raises ΔVBE to 89.6 mV and lowers that gain, and branches A
+   and R take six units of W 1 um, L 40 um. That took sigma to 12.5 mV, but the four units of
+   branch A now give about 8 mV alone, because the kit draws 10 % of emitter area a unit. Twice
+   the units gave 10.9 mV at half as much again CPU time a run, and three times the current with
+   larger amplifier devices gave 9.7 mV with a loop four times too slow. Each attempt has its own
+   page (``Threshold sigma, attempt 1`` to ``3``), and the aim stays listed in ``signoff/pending``.
+
+Loop read about an overdriven point
+   With the amplifier's tail doubled, the loop bench's operating point at tt failed gmin and source
+   stepping and fell back to a transient, which settled with vref at 0.958 V and node b 11.6 mV
+   below node a. The bench printed 98 degrees of phase margin about that point. The bench now
+   writes V(b) - V(a) and vref at its operating point, and the measurement fails where V(b) - V(a)
+   is beyond 5 mV. Nodesets of 0.56 V on nodes a and b were tried to steer the point and made
+   ss_cold fail outright, so they were not kept. On the design on main the point regulates at every
+   corner (-0.5 mV to -1.1 mV).
+
+Loop slower than 0.5 us (open)
+   The gate line's 4.5 pF cap_cmim of the first cut is gone, so the mirror gates alone set the
+   dominant pole, and a 26 um by 26 um cap_cmim on node a adds lead. The loop settles with a
+   constant of 0.91 us, 0.78 us and 1.10 us at tt, ss_cold and ff_hot, with 64, 55 and 73 degrees
+   of phase margin (``signoff sim`` of ``loop``, 2026-12-25, commit d4efd20). The unity-gain
+   frequency goes as the amplifier's transconductance over the gate line's capacitance. More tail
+   current brings back the overdriven state and costs phase margin at node b, and a smaller
+   mirror raises the threshold's sigma, so the row stays missed after three attempts
+   (``Loop settling, attempt 1`` to ``3``).
 
 Ready's falling level at ss_cold and ff_hot (open)
    The replica tracks VBE, while the vref branch needs vref plus the mirror's saturation voltage
    whatever the temperature. In the CI run of 2026-12-24 ready falls at 0.813 V at ss_cold, above
    the 0.80 V row, and at 0.571 V at ff_hot, where vref has already fallen below the tap, so the DC
-   sweep at ff_hot without mismatch shows RST_N high between 0.57 V and 0.64 V. A replica of the
-   vref branch itself is the next step.
+   sweep at ff_hot without mismatch shows RST_N high between 0.57 V and 0.64 V. With the resized
+   reference (commit 03538c1) ready falls at 0.705 V, 0.771 V and 0.648 V at tt, ss_cold and
+   ff_hot, which meets the row, but RST_N still rises at a low rail in 12 to 16 samples of 20 at
+   each corner (``signoff sim`` of ``dc``, 2026-12-25). Ready from vref against VBE is the next
+   step.
 
 Comparator
 ----------

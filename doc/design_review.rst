@@ -50,21 +50,22 @@ First review of the plan
      - The dips reach about 0.85 V at the monitor's pin, below the plan's headroom point, so ready
        could drop on every dip.
      - Serious
-     - Ready falls near 0.72 V of rail at tt in the DC sweep, below the dip floor. At ss_cold it
-       falls at 0.813 V, which misses the row by 13 mV and is listed.
+     - Ready falls below the dip floor, at 0.705 V, 0.771 V and 0.648 V of rail at tt, ss_cold
+       and ff_hot on the dc bench's ramp (``signoff sim`` of ``dc``, 2026-12-25, commit 03538c1).
      - Rows ``dip_immunity``, ``ripple_shift`` and ``ready_fall``.
    * - 5
      - npn13G2 mismatch is drawn per instance, so one unit against eight gives about 27 mV of
        threshold sigma at the rail.
      - Serious
-     - Two arrays of separate instances, 16 units against 128, typed out by ``ip/gen_npn_arrays.py``.
-     - Rows ``vth_fall`` and ``hysteresis`` with 20 samples at every corner.
+     - Two arrays of separate instances typed out by ``ip/gen_npn_arrays.py``, first 16 units
+       against 128 and now 4 against 128 (case 10).
+     - Rows ``vth_fall``, ``vth_fall_3sigma`` and ``hysteresis`` with 20 samples at every corner.
    * - 6
      - The reference's loop settled slower than the tap, so vref was still low when the
        comparator's decision started to count.
      - Serious
-     - The amplifier's tail carries 350 nA and the gate line carries a 4.5 pF cap_cmim to the rail;
-       ready's rise is delayed.
+     - The amplifier's tail runs at about 4.5 times its bias diode's current, the mirror gates
+       set the loop's dominant pole, and ready's rise is delayed. The loop's speed is case 25.
      - Rows ``ref_startup`` at both ramps, ``por_release`` and ``ref_phase_margin``.
    * - 7
      - At 0.95 V, ss and 0 C, a strong-inversion mirror needs a gate the NMOS amplifier cannot
@@ -144,9 +145,14 @@ Review of the first cut
      - The reference amplifier's 32 um2 input pair gives about 10 mV of threshold sigma at the
        rail, so mean plus 3 sigma at ss_cold nears the window's edge.
      - Serious
-     - Not answered yet. The larger amplifier devices and the 3 sigma row come with the
-       reference's redesign.
-     - Listed in ``signoff/pending`` (``threshold_3sigma``).
+     - Each device group's share of the sigma was measured with ``benches/mismatch_share.py``,
+       which turns mismatch off (``mm_ok=0``) on every kit device outside one group (design
+       notes). The amplifier pair is now W 4 um, L 16 um behind a bipolar ratio of 32, which cuts
+       its gain onto vref, and branches A and R take six units of W 1 um, L 40 um each. Sigma fell
+       from near 16 mV to 12.5 mV (100 samples at tt). Three attempts did not reach the 8 mV aim
+       of case 30; the best gave 9.7 mV.
+     - Row ``vth_fall_3sigma`` (20 samples) at every corner; ``make mismatch`` and its 200 samples
+       a corner in the README; ``threshold_sigma`` in ``signoff/pending``.
    * - 11
      - With mismatch, RST_N rises between 0.56 V and 0.64 V of rail in the DC sweep at ff_hot,
        where ready is up but vref lies below the tap.
@@ -241,13 +247,24 @@ Review of the revised plan
    * - 20
      - Larger amplifier inputs load nodes a and b and cut the loop's phase margin.
      - Serious
-     - Not answered yet; it comes with the larger devices of case 10.
-     - Row ``ref_phase_margin`` at every corner.
+     - The loop was compensated again with the new devices. The gate line's cap_cmim is gone,
+       so the mirror gates alone set the dominant pole, and a 26 um by 26 um cap_cmim on node a
+       adds lead, because the loop senses V(b) - V(a). Branch B keeps short mirror units to hold
+       node b's capacitance down. The loop bench fails where its operating point does not
+       regulate (V(b) - V(a) beyond 5 mV), because a failed operating point falls back to a
+       transient that can settle in the overdriven state.
+     - Row ``ref_phase_margin`` at every corner (64, 55 and 73 degrees at tt, ss_cold and ff_hot,
+       ``signoff sim`` of ``loop``, 2026-12-25, commit d4efd20), with known-answer tests of the
+       operating-point check.
    * - 21
      - A 3 sigma row estimated from 20 samples flips with the draw.
      - Moderate
-     - Not answered yet.
-     - Listed in ``signoff/pending`` (``threshold_3sigma``).
+     - The 3 sigma row stays in CI with 20 samples, and ``make mismatch`` draws 200 samples a
+       corner outside CI on the threshold bench. With the design on main the 20 samples give mean
+       plus and minus 3 sigma inside the window at every corner, with the closest at 1.048 V at
+       ss_cold (``signoff sim`` of ``dc``, 2026-12-25, commit 03538c1). The aim of systematic spread
+       plus 4 sigma inside 45 mV is not met (case 30).
+     - Row ``vth_fall_3sigma`` at every corner; the 200-sample runs in the README.
    * - 22
      - The start-up error compared vref with its value only a few microseconds after the ramp,
        so a slow settling could read small.
@@ -268,6 +285,17 @@ Review of the revised low-supply plan and of the benches
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - 25
+     - Start-up can't settle to 5 mV within the 10 us ramp at the first cut's loop speed, which
+       needs a settling constant of 0.5 us or less at ss_cold.
+     - Serious
+     - Three recorded attempts did not reach 0.5 us. The design on main settles with 0.91 us at
+       tt, 0.78 us at ss_cold and 1.10 us at ff_hot. Doubling the amplifier's tail reached 0.51 us
+       at ss_cold, but with 37 degrees of phase margin and an overdriven operating point at tt.
+       The loop bench prints the settling constant, one over 2 pi times the unity-gain
+       frequency.
+     - Row ``ref_settle`` (0.5 us or less) at every corner, missed and listed in
+       ``signoff/pending`` with its best figure; row ``ref_startup`` at both ramps.
    * - 26
      - 240 CPU minutes on a 2-core machine fill CI's 120 minutes exactly, and the runs still to come
        (the extracted core, the overdriven start, the model, a layout fault) add about 120 CPU
@@ -280,6 +308,15 @@ Review of the revised low-supply plan and of the benches
      - CI's wall and CPU time and each bench's CPU time in the README: 26.8 minutes and 136 CPU
        minutes (CI run of 2026-12-25, commit 2178fd3). ``cpu_time`` stays in ``signoff/pending``,
        because the longest transient runs take 6 to 9 CPU minutes.
+   * - 28
+     - A fresh draw of 20 samples gave a falling-threshold sigma of 20 mV, so the threshold's
+       sigma lies near 16 mV rather than CI's 12 mV.
+     - Serious
+     - Sigma was measured by device group (case 10). Of the first cut's 16 mV (40 samples at tt),
+       the amplifier pair gave 12.9 mV, the mirror 9.6 mV, the bipolar arrays 6.5 mV and the
+       amplifier's loads 6.4 mV. The design on main gives 12.5 mV over 100 samples.
+     - Row ``vth_fall_3sigma`` at every corner; ``make mismatch`` in the README; share table in the
+       design notes.
    * - 29
      - The por bench at ff_hot with a 1 us ramp stopped on 'timestep too small' in branch A's
        bipolars, and only the dc bench ran a stopped run again, so any deck could lose its figures
@@ -303,3 +340,19 @@ Review of the revised low-supply plan and of the benches
        its window.
      - Rows ``ready_fall`` and ``ready_margin`` at every corner; the two-rate table in the design
        notes; known-answer tests of the windows.
+   * - 30
+     - With 13 mV of systematic spread, the aim of case 21 needs sigma of 8 mV or less.
+     - Serious
+     - Not met after three recorded attempts, whose figures are in their own pages (``Threshold
+       sigma, attempt 1`` to ``3``): 9.7 mV with three times the current, 12.5 mV for the design
+       on main and 10.9 mV with twice the bipolar units. The bipolar arrays alone give about 8 mV
+       with 4 against 128 units, and more units cost CPU time in every whole-monitor bench that
+       the 170 CPU minutes of CI do not leave.
+     - ``threshold_sigma`` in ``signoff/pending`` with the best figure; ``make mismatch``.
+   * - 35
+     - 200 samples of the dc bench a corner would take near 15 CPU hours.
+     - Moderate
+     - ``make mismatch`` runs the threshold bench, a single slow fall of the rail through the
+       divider into the whole monitor, read at the comparator's output. Without mismatch it gives
+       1.0150 V at tt against the dc bench's 1.01475 V, within the 2 mV asked.
+     - The agreement and the 200-sample runs' CPU time in the README.
