@@ -29,6 +29,9 @@ if vecmax(v(stop_flag)) > 0.5
   let run_stop = run_end
 end
 echo "clean $&run_end $&run_stop" >> reached.txt
+if run_end < run_stop*(1 - 1e-6)
+  quit
+end
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)
@@ -48,6 +51,9 @@ if vecmax(v(stop_flag)) > 0.5
   let run_stop = run_end
 end
 echo "rippled $&run_end $&run_stop" >> reached.txt
+if run_end < run_stop*(1 - 1e-6)
+  quit
+end
 let ramp = v(ramp)
 let rail = v(vmon)
 let rst = v(rst_n)

@@ -139,6 +139,31 @@ Threshold sigma above 8 mV (open)
    larger amplifier devices gave 9.7 mV with a loop four times too slow. Each attempt has its own
    page (``Threshold sigma, attempt 1`` to ``3``), and the aim stays listed in ``signoff/pending``.
 
+Ready held high after a short interruption
+   With the resized reference a first run of the whole sign-off (2026-12-25, commit 71293ff) missed
+   interrupt_hold at ss_cold (0.814 V) and the function rows at tt (0.522 V). After the 1 us
+   interruption RST_N followed the rail up from about 0.4 V to 0.8 V. Ready's delay capacitor is
+   emptied through a PMOS gated by the rail only down to about its threshold, and it held 0.27 V to
+   0.40 V, which the ready inverter reads as high at a rail of 0.3 V to 0.8 V. In the first cut the
+   gate line, coming back from below ground as the rail returns, lifted sense through XMP1's gate
+   capacitance, and sense then emptied the capacitor fully. The resizing had shrunk XMP1 and the
+   replica's source XMH to W 1 um, L 29 um (80 um2 to 29 um2 of gate), which lost that path. Back at
+   W 2 um, L 40 um they held RST_N at 2 mV or less after the interruption at every corner
+   (``signoff sim`` of ``por`` and ``function``, 2026-12-25), but the replica's larger current
+   raised ready's fall to 0.886 V at ss_cold (``dc``). Both are now W 2 um, L 58 um, the resized
+   current with more gate area than the first cut, which empties the capacitor by a rail of 0.3 V
+   after a 1 us interruption at tt, ss_cold and ff_hot (a deck of the whole monitor without the
+   supply path, 2026-12-25) and gives ready's fall at 0.672 V, 0.745 V and 0.615 V (``signoff sim``
+   of ``dc``, 2026-12-25). The hold rests on coupling, not on a device sized for it, so ready's
+   redesign must empty the capacitor by its own means.
+
+Long runs after a short search
+   The same run spent 2,024 CPU seconds on the por bench's 100 us ramp at ss_cold, because its
+   threshold search stopped on a time step at 157 us (trapezoidal) and at 21 us (Gear), and each
+   time the deck went on to run the whole ramp (600 s to 700 s) before the runner could start the
+   next attempt. The function bench at tt lost about 450 s the same way. The search, and the ripple
+   bench's first two runs, now end the deck as soon as they stop short.
+
 Loop read about an overdriven point
    With the amplifier's tail doubled, the loop bench's operating point at tt failed gmin and source
    stepping and fell back to a transient, which settled with vref at 0.958 V and node b 11.6 mV
