@@ -148,14 +148,17 @@ Ready held high after a short interruption
    gate line, coming back from below ground as the rail returns, lifted sense through XMP1's gate
    capacitance, and sense then emptied the capacitor fully. The resizing had shrunk XMP1 and the
    replica's source XMH to W 1 um, L 29 um (80 um2 to 29 um2 of gate), which lost that path. Back at
-   W 2 um, L 40 um they held RST_N at 2 mV or less after the interruption at every corner
-   (``signoff sim`` of ``por`` and ``function``, 2026-12-25), but the replica's larger current
-   raised ready's fall to 0.886 V at ss_cold (``dc``). Both are now W 2 um, L 58 um, the resized
-   current with more gate area than the first cut, which empties the capacitor by a rail of 0.3 V
-   after a 1 us interruption at tt, ss_cold and ff_hot (a deck of the whole monitor without the
-   supply path, 2026-12-25) and gives ready's fall at 0.672 V, 0.745 V and 0.615 V (``signoff sim``
-   of ``dc``, 2026-12-25). The hold rests on coupling, not on a device sized for it, so ready's
-   redesign must empty the capacitor by its own means.
+   the first cut's W 2 um, L 40 um they hold RST_N at 2 mV or less after the interruption at every
+   corner (``signoff sim`` of ``por`` and ``function``, 2026-12-25). At the resized mirror current
+   that makes the replica about 70 nA, so ready falls at 0.835 V, 0.886 V and 0.766 V at tt, ss_cold
+   and ff_hot (``signoff sim`` of ``dc``, 2026-12-25), above the 0.80 V row at tt and ss_cold, while
+   the dips, brownout and ripple rows still hold at tt and ss_cold (``signoff sim``, 2026-12-25).
+   W 2 um, L 58 um for both (48 nA, with more gate than the first cut) met the row (0.672 V,
+   0.745 V, 0.615 V), but ready then rose with vref below the tap even without mismatch, and the
+   por bench's 100 us ramp at ff_hot released RST_N at a 0.75 V rail (CI run of 2026-12-25, commit
+   3fb5af2). The specification's por rows come first, so W 2 um, L 40 um stays and ready_fall is
+   listed. The hold after an interruption rests on coupling, not on a device sized for it, so
+   ready's redesign must empty the capacitor by its own means and set its levels from vref.
 
 Long runs after a short search
    The same run spent 2,024 CPU seconds on the por bench's 100 us ramp at ss_cold, because its

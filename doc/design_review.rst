@@ -50,8 +50,10 @@ First review of the plan
      - The dips reach about 0.85 V at the monitor's pin, below the plan's headroom point, so ready
        could drop on every dip.
      - Serious
-     - Ready falls below the dip floor, at 0.705 V, 0.771 V and 0.648 V of rail at tt, ss_cold
-       and ff_hot on the dc bench's ramp (``signoff sim`` of ``dc``, 2026-12-25, commit 03538c1).
+     - Ready falls at 0.835 V, 0.886 V and 0.766 V of rail at tt, ss_cold and ff_hot on the dc
+       bench's ramp (``signoff sim`` of ``dc``, 2026-12-25), above the row at tt and ss_cold, which
+       is listed (design notes). The dips do not reach it through ready's delay, and the dips rows
+       hold at every corner in CI.
      - Rows ``dip_immunity``, ``ripple_shift`` and ``ready_fall``.
    * - 5
      - npn13G2 mismatch is drawn per instance, so one unit against eight gives about 27 mV of

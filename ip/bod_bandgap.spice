@@ -79,9 +79,9 @@ XQS4 conduct a vss vss npn13G2 Nx=1 selft=0
 XMS gate start vss vss sg13_lv_nmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * check the headroom for ready
-* A replica branch of about 48 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
+* A replica branch of about 70 nA needs about 200 mV more rail than branch A, so it starves first as the rail falls
 * The current is high enough to charge the resistor's own capacitance in about a microsecond
-XMH rep_top gate vdd vdd sg13_lv_pmos w=2u l=58u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH rep_top gate vdd vdd sg13_lv_pmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRH1 rep_top rep_mid vss rhigh w=0.5u l=1350u
 * Add 40 mV of headroom while ready is low, for hysteresis on the rail
 XRH2 rep_mid rep vss rhigh w=0.5u l=270u
@@ -95,7 +95,7 @@ XQR2 sense rep vss vss npn13G2 Nx=1 selft=0
 XQR3 sense rep vss vss npn13G2 Nx=1 selft=0
 XQR4 sense rep vss vss npn13G2 Nx=1 selft=0
 * Keep XMP1's gate area, because after a short interruption the gate line comes back from below ground and lifts sense through it, which empties ready's delay capacitor
-XMP1 sense gate vdd vdd sg13_lv_pmos w=2u l=58u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP1 sense gate vdd vdd sg13_lv_pmos w=2u l=40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * delay ready, about 17 nA into 74 fF and the gates for near 5 us
 XMD1 delay gate vdd vdd sg13_lv_pmos w=0.5u l=55u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

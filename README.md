@@ -6,10 +6,10 @@ at power-up until the rail passes the rising threshold, and it is asserted again
 the falling threshold of 1.02 V. Short droop caused by the digital logic beside it (50 ns dips every
 500 ns) must not trip it, while a real brown-out asserts reset within 5 us.
 
-The monitor is a first cut on transistors (schematic level). Every block exists on the kit's devices, and
-every row of the specification has its bench and a figure at every corner, but the reference's start-up,
-the drawn core, the real-number model and the datasheet are still open. The open items are listed in
-`signoff/pending`.
+The monitor is designed on transistors (schematic level). Every block exists on the kit's devices, and
+every row of the specification has its bench and a figure at every corner. The reference's devices are
+sized for mismatch, but its ready flag and start-up, the drawn core, the real-number model and the
+datasheet are still open. The open items are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -36,7 +36,7 @@ the drawn core, the real-number model and the datasheet are still open. The open
 | bod_filter | `ip/bod_filter.spice` | vdd vss good ready out | NAND and inverter, 400 kOhm rppd into 2 pF cap_cmim, Schmitt trigger, output held low while ready is low |
 | bod_output | `ip/bod_output.spice` | vdd vss in rst_n | Skewed inverter and stacked pull-down that is on unless in is clearly high |
 
-The npn13G2 pair of the reference is two arrays of separate instances, 16 units against 128, typed out by
+The npn13G2 pair of the reference is two arrays of separate instances, 4 units against 128, typed out by
 `ip/gen_npn_arrays.py` into `ip/bod_npn_arrays.spice`.
 
 ## Results
@@ -79,6 +79,30 @@ corners is plotted below, from the same run (the slow windows of each run's seco
 runs stopped on a time step and finished on their second attempt; no window had to be widened.
 
 ![dc bench at the three corners](doc/dc_sweep.png)
+
+## Threshold spread
+
+The falling threshold's spread over mismatch is measured outside CI by `make mismatch`, which runs 200
+samples at each corner on the threshold bench (`benches/threshold.sp`). That bench powers the whole
+monitor up, then lowers the rail once through the specification's window at the dc bench's 0.2 mV/us and
+reads the threshold at the comparator's output. Without mismatch it gives 1.0158 V at tt against the dc
+bench's 1.0157 V. The run below used the commands of `make mismatch` at commit 3fb5af2 on 2026-12-25 and
+took 4,023 CPU seconds for its 600 runs (about 7 s a run, against about 30 s for a dc run).
+
+| Corner | Samples | Mean | Sigma | Mean less 3 sigma | Mean plus 3 sigma | Lowest | Highest |
+|---|---|---|---|---|---|---|---|
+| tt | 200 | 1.0151 V | 11.37 mV | 0.9810 V | 1.0492 V | 0.9749 V | 1.0440 V |
+| ss_cold | 200 | 1.0205 V | 11.18 mV | 0.9870 V | 1.0541 V | 0.9806 V | 1.0490 V |
+| ff_hot | 200 | 1.0132 V | 11.94 mV | 0.9774 V | 1.0490 V | 0.9724 V | 1.0443 V |
+
+Mean plus and minus 3 sigma lies inside the specification's 0.975 V to 1.065 V at every corner, but
+2 of the 600 samples fall below 0.975 V (0.9749 V at tt and 0.9724 V at ff_hot, both sample 121). The
+sigma is above the 8 mV aimed at, which would keep the systematic spread plus 4 sigma inside the
+window. Three recorded attempts gave 9.7 mV at best (with three times the current and a loop four times
+too slow), and the design on main keeps the fastest loop and the supply current. The attempts are
+written up in `doc/attempts/`, and the aim is listed in `signoff/pending`. `make share` measures each
+device group's share of the sigma (the table is in the design notes). The bipolar arrays give about
+8 mV, the amplifier pair 5.4 mV and the mirror 4.8 mV.
 
 ## Test environment
 
@@ -168,7 +192,8 @@ an externally managed system Python included. Outside CI, give `make` that inter
 |---|---|
 | `make demo` | Runs the function bench at tt through `signoff sim` and prints its figures (about 7 minutes) |
 | `make test` | Runs the unit tests and then `signoff run signoff/bod.toml` whole, as CI does |
-| `make mismatch` | Runs the dc bench with 200 mismatch samples at each corner and prints each level's mean and sigma (outside CI) |
+| `make mismatch` | Runs the threshold bench with 200 mismatch samples at each corner and prints the falling threshold's mean, sigma and range (outside CI) |
+| `make share` | Measures each device group's share of the threshold's sigma with 40 samples at tt (outside CI) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst` (outside CI) |
 | `make supply` | Regenerates the supply path from snp2le |
 | `make npn` | Regenerates the npn13G2 arrays |
@@ -187,3 +212,4 @@ corners and lies outside `signoff/`, because CI signs off every configuration in
 - `doc/design_review.rst`: the review of the plan and of the first cut, each case with its fix and the run that covers it.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges, written by `make crossings`.
+- `doc/attempts/`: the recorded attempts at aims not yet met (the threshold's 8 mV sigma and the loop's 0.5 us settling constant), each with its commit, runs and figures.
