@@ -161,7 +161,8 @@ Review of the first cut
      - Serious
      - Not answered in the circuit yet. A row of the project's own holds RST_N below 0.1 V from
        5 mV under each threshold down to 0.4 V on the dc bench's ramp, and reads every release.
-     - Row ``low_rail_hold`` (20 samples) at every corner, with known-answer tests of a second
+     - Row ``low_rail_hold`` (20 samples at tt, met since commit 7131290; at ff_hot the dc
+       bench shows RST_N up to 0.681 V in 2 of 20 samples, ``signoff sim``, 2026-12-25), with known-answer tests of a second
        release, of a release 3 mV below the rising threshold and of RST_N's own edge; missed rows
        are listed in ``signoff/pending``.
    * - 12
