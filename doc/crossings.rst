@@ -2,8 +2,9 @@ Crossings
 =========
 
 This page is written by ``benches/crossings.py`` from the run of ``make crossings`` on
-2026-12-24, on the schematic. Each block's shortest bench is run once at
-the crossings of the specification's ranges that the three sign-off corners leave out.
+2026-12-25, on the schematic. Each block's shortest bench is run once at
+the crossings of the specification's ranges that the three sign-off corners leave out, and
+the dc bench once without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -33,18 +34,48 @@ Figures
      - ff_hot_low
      - tt_res_bcs_hbt_wcs
      - tt_res_wcs_hbt_bcs
+   * - dc.vth_fall_v
+     - 1.0172
+     - 1.016
+     - 1.0141
+     - 1.0292
+     - 1.0052
+   * - dc.vth_rise_v
+     - 1.0574
+     - 1.0506
+     - 1.0528
+     - 1.0662
+     - 1.0421
+   * - dc.hyst_mv
+     - 40.199
+     - 34.591
+     - 38.708
+     - 37.036
+     - 36.908
+   * - dc.ready_fall_v
+     - 0.72722
+     - 0.89053
+     - 0.76591
+     - 0.85612
+     - 0.81712
+   * - dc.ready_rise_v
+     - 0.81473
+     - 0.9386
+     - 0.83206
+     - 0.9214
+     - 0.87198
    * - bg_dc.vref_v
-     - 0.65321..0.65321
-     - 0.66265..0.66265
-     - 0.65099..0.651
-     - 0.65973..0.65973
-     - 0.64445..0.64445
+     - 0.65319
+     - 0.65114
+     - 0.65124
+     - 0.65987
+     - 0.6444
    * - bg_dc.sag095_mv
-     - -0.9506
-     - -13.604
-     - -2.6128
-     - -1.4339
-     - -1.0555
+     - -0.9658
+     - -1.4869
+     - -2.1675
+     - -4.6287
+     - -0.3566
    * - bg_dc.rise_mv
      - 0
      - 0
@@ -52,41 +83,41 @@ Figures
      - 0
      - 0
    * - bg_dc.vsg085_v
-     - 0.4757
-     - 0.42574
-     - 0.41428
-     - 0.47648
-     - 0.4366
+     - 0.52699
+     - 0.47079
+     - 0.47637
+     - 0.52256
+     - 0.48145
    * - bg_dc.ready_delay_us
-     - 7.1674
-     - 9.9089
-     - 4.672
-     - 4.207
-     - 10.357
+     - 7.0339
+     - 4.1448
+     - 4.1839
+     - 4.145
+     - 7.2413
    * - bg_dc.idd_na
-     - 876.73
-     - 1195.3
-     - 1310.5
-     - 1286.7
-     - 783.11
+     - 1157.8
+     - 1588.9
+     - 1821.8
+     - 1726
+     - 1031.4
    * - cmp_dc.vtrip_up_mv
-     - 13.467
-     - 12.028
-     - 12.719
-     - 12.532
-     - 12.532
+     - 13.461
+     - 12.022
+     - 12.713
+     - 12.525
+     - 12.525
    * - cmp_dc.vtrip_dn_mv
-     - -13.543
-     - -12.088
-     - -12.799
-     - -12.593
-     - -12.593
+     - -13.537
+     - -12.083
+     - -12.794
+     - -12.586
+     - -12.586
    * - cmp_dc.hyst_mv
-     - 27.01
-     - 24.116
-     - 25.518
-     - 25.125
-     - 25.125
+     - 26.997
+     - 24.105
+     - 25.507
+     - 25.112
+     - 25.112
    * - cmp_dc.idd_na
      - 242.03
      - 195.46
@@ -100,17 +131,17 @@ Figures
      - 0.62961
      - 0.62959
    * - div_dc.tau_us
-     - 0.58507
-     - 0.3694
-     - 0.31426
-     - 0.36764
-     - 0.61259
+     - 0.58505
+     - 0.36937
+     - 0.31423
+     - 0.36762
+     - 0.61257
    * - div_dc.idd_na
-     - 168.34
-     - 276.63
-     - 280.99
-     - 267.56
-     - 160.25
+     - 169.34
+     - 277.83
+     - 282
+     - 268.64
+     - 161.32
    * - flt_delay.tdel_fall_us
      - 1.3104
      - 0.8991
@@ -135,18 +166,23 @@ Rows
 
 The rows of ``signoff/bod.toml`` that these benches feed, as the run printed them:
 
-- ref_sag_only, met: 0 mV (at most 1) at ss_hot
-- mirror_headroom, met: 0.475703 V (at most 0.6) at ss_hot
-- ready_delay, met: 7.16742 us (at least 3) at ss_hot
-- ref_sag_only, met: 0 mV (at most 1) at ff_cold
-- mirror_headroom, met: 0.425743 V (at most 0.6) at ff_cold
-- ready_delay, met: 9.9089 us (at least 3) at ff_cold
-- ref_sag_only, met: 0 mV (at most 1) at ff_hot_low
-- mirror_headroom, met: 0.414282 V (at most 0.6) at ff_hot_low
-- ready_delay, met: 4.67204 us (at least 3) at ff_hot_low
-- ref_sag_only, met: 0 mV (at most 1) at tt_res_bcs_hbt_wcs
-- mirror_headroom, met: 0.476483 V (at most 0.6) at tt_res_bcs_hbt_wcs
-- ready_delay, met: 4.20696 us (at least 3) at tt_res_bcs_hbt_wcs
-- ref_sag_only, met: 0 mV (at most 1) at tt_res_wcs_hbt_bcs
-- mirror_headroom, met: 0.436602 V (at most 0.6) at tt_res_wcs_hbt_bcs
-- ready_delay, met: 10.3573 us (at least 3) at tt_res_wcs_hbt_bcs
+- ready_fall, met on the schematic: 0.727222 V (at most 0.8) at ss_hot
+- ref_sag_only, met on the schematic: 0 mV (at most 1) at ss_hot
+- mirror_headroom, met on the schematic: 0.526989 V (at most 0.6) at ss_hot
+- ready_delay, met on the schematic: 7.03387 us (at least 3) at ss_hot
+- ready_fall, missed on the schematic: 0.890534 V (at most 0.8) at ff_cold
+- ref_sag_only, met on the schematic: 0 mV (at most 1) at ff_cold
+- mirror_headroom, met on the schematic: 0.470788 V (at most 0.6) at ff_cold
+- ready_delay, met on the schematic: 4.14481 us (at least 3) at ff_cold
+- ready_fall, met on the schematic: 0.765911 V (at most 0.8) at ff_hot_low
+- ref_sag_only, met on the schematic: 0 mV (at most 1) at ff_hot_low
+- mirror_headroom, met on the schematic: 0.476366 V (at most 0.6) at ff_hot_low
+- ready_delay, met on the schematic: 4.18387 us (at least 3) at ff_hot_low
+- ready_fall, missed on the schematic: 0.856123 V (at most 0.8) at tt_res_bcs_hbt_wcs
+- ref_sag_only, met on the schematic: 0 mV (at most 1) at tt_res_bcs_hbt_wcs
+- mirror_headroom, met on the schematic: 0.522559 V (at most 0.6) at tt_res_bcs_hbt_wcs
+- ready_delay, met on the schematic: 4.14496 us (at least 3) at tt_res_bcs_hbt_wcs
+- ready_fall, missed on the schematic: 0.817115 V (at most 0.8) at tt_res_wcs_hbt_bcs
+- ref_sag_only, met on the schematic: 0 mV (at most 1) at tt_res_wcs_hbt_bcs
+- mirror_headroom, met on the schematic: 0.481452 V (at most 0.6) at tt_res_wcs_hbt_bcs
+- ready_delay, met on the schematic: 7.24128 us (at least 3) at tt_res_wcs_hbt_bcs

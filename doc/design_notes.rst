@@ -133,8 +133,9 @@ Threshold sigma above 8 mV (open)
    The first cut's threshold had a sigma near 16 mV, mostly from the amplifier's offset, which the
    core multiplied by R3/R1 onto vref, and from the mirror running near weak inversion. A larger
    bipolar ratio (4 against 128 units) raises ΔVBE to 89.6 mV and lowers that gain, and branches A
-   and R take six units of W 1 um, L 40 um. That took sigma to 12.5 mV, but the four units of
-   branch A now give about 8 mV alone, because the kit draws 10 % of emitter area a unit. Twice
+   and R take six units of W 1 um, L 40 um. That took sigma to 12.5 mV (100 samples at tt, and
+   ``make mismatch`` on commit 0b6052d gives 11.2 mV to 11.9 mV over 200 samples a corner), but the
+   four units of branch A now give about 8 mV alone, because the kit draws 10 % of emitter area a unit. Twice
    the units gave 10.9 mV at half as much again CPU time a run, and three times the current with
    larger amplifier devices gave 9.7 mV with a loop four times too slow. Each attempt has its own
    page (``Threshold sigma, attempt 1`` to ``3``), and the aim stays listed in ``signoff/pending``.
@@ -180,7 +181,10 @@ Loop slower than 0.5 us (open)
    The gate line's 4.5 pF cap_cmim of the first cut is gone, so the mirror gates alone set the
    dominant pole, and a 26 um by 26 um cap_cmim on node a adds lead. The loop settles with a
    constant of 0.91 us, 0.78 us and 1.10 us at tt, ss_cold and ff_hot, with 64, 55 and 73 degrees
-   of phase margin (``signoff sim`` of ``loop``, 2026-12-25, commit d4efd20). The unity-gain
+   of phase margin (``signoff sim`` of ``loop``, 2026-12-25, commit d4efd20). With the ready
+   replica's source and sense pull-up back at W 2 um, L 40 um (``Ready held high after a short
+   interruption``) their gates load the gate line, and the constants are 1.13 us, 0.88 us and
+   1.26 us with 70.6, 58.7 and 75.6 degrees (CI run of 2026-12-25, commit 0b6052d). The unity-gain
    frequency goes as the amplifier's transconductance over the gate line's capacitance. More tail
    current brings back the overdriven state and costs phase margin at node b, and a smaller
    mirror raises the threshold's sigma, so the row stays missed after three attempts

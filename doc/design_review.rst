@@ -151,7 +151,8 @@ Review of the first cut
        which turns mismatch off (``mm_ok=0``) on every kit device outside one group (design
        notes). The amplifier pair is now W 4 um, L 16 um behind a bipolar ratio of 32, which cuts
        its gain onto vref, and branches A and R take six units of W 1 um, L 40 um each. Sigma fell
-       from near 16 mV to 12.5 mV (100 samples at tt). Three attempts did not reach the 8 mV aim
+       from near 16 mV to 11.2 mV to 11.9 mV (``make mismatch``, 200 samples a corner,
+       commit 0b6052d). Three attempts did not reach the 8 mV aim
        of case 30; the best gave 9.7 mV.
      - Row ``vth_fall_3sigma`` (20 samples) at every corner; ``make mismatch`` and its 200 samples
        a corner in the README; ``threshold_sigma`` in ``signoff/pending``.
@@ -256,8 +257,8 @@ Review of the revised plan
        node b's capacitance down. The loop bench fails where its operating point does not
        regulate (V(b) - V(a) beyond 5 mV), because a failed operating point falls back to a
        transient that can settle in the overdriven state.
-     - Row ``ref_phase_margin`` at every corner (64, 55 and 73 degrees at tt, ss_cold and ff_hot,
-       ``signoff sim`` of ``loop``, 2026-12-25, commit d4efd20), with known-answer tests of the
+     - Row ``ref_phase_margin`` at every corner (70.6, 58.7 and 75.6 degrees at tt, ss_cold and
+       ff_hot, CI run of 2026-12-25, commit 0b6052d), with known-answer tests of the
        operating-point check.
    * - 21
      - A 3 sigma row estimated from 20 samples flips with the draw.
@@ -292,8 +293,9 @@ Review of the revised low-supply plan and of the benches
      - Start-up can't settle to 5 mV within the 10 us ramp at the first cut's loop speed, which
        needs a settling constant of 0.5 us or less at ss_cold.
      - Serious
-     - Three recorded attempts did not reach 0.5 us. The design on main settles with 0.91 us at
-       tt, 0.78 us at ss_cold and 1.10 us at ff_hot. Doubling the amplifier's tail reached 0.51 us
+     - Three recorded attempts did not reach 0.5 us. The design on main settles with 1.13 us at
+       tt, 0.88 us at ss_cold and 1.26 us at ff_hot (CI run of 2026-12-25, commit 0b6052d), and
+       the best attempt with 0.78 us to 1.10 us. Doubling the amplifier's tail reached 0.51 us
        at ss_cold, but with 37 degrees of phase margin and an overdriven operating point at tt.
        The loop bench prints the settling constant, one over 2 pi times the unity-gain
        frequency.
@@ -317,7 +319,8 @@ Review of the revised low-supply plan and of the benches
      - Serious
      - Sigma was measured by device group (case 10). Of the first cut's 16 mV (40 samples at tt),
        the amplifier pair gave 12.9 mV, the mirror 9.6 mV, the bipolar arrays 6.5 mV and the
-       amplifier's loads 6.4 mV. The design on main gives 12.5 mV over 100 samples.
+       amplifier's loads 6.4 mV. The design on main gives 11.2 mV to 11.9 mV over 200 samples a corner
+       (``make mismatch``, commit 0b6052d).
      - Row ``vth_fall_3sigma`` at every corner; ``make mismatch`` in the README; share table in the
        design notes.
    * - 29
@@ -348,7 +351,10 @@ Review of the revised low-supply plan and of the benches
      - Serious
      - Not met after three recorded attempts, whose figures are in their own pages (``Threshold
        sigma, attempt 1`` to ``3``): 9.7 mV with three times the current, 12.5 mV for the design
-       on main and 10.9 mV with twice the bipolar units. The bipolar arrays alone give about 8 mV
+       kept on main (11.2 mV to 11.9 mV over 200 samples a corner) and 10.9 mV with twice the
+       bipolar units. The systematic spread stays inside 15 mV: the dc bench without mismatch at
+       the crossings of the ranges gives 1.0052 V to 1.0292 V against 1.0158 V at tt
+       (``make crossings``, 2026-12-25). The bipolar arrays alone give about 8 mV
        with 4 against 128 units, and more units cost CPU time in every whole-monitor bench that
        the 170 CPU minutes of CI do not leave.
      - ``threshold_sigma`` in ``signoff/pending`` with the best figure; ``make mismatch``.
@@ -357,5 +363,6 @@ Review of the revised low-supply plan and of the benches
      - Moderate
      - ``make mismatch`` runs the threshold bench, a single slow fall of the rail through the
        divider into the whole monitor, read at the comparator's output. Without mismatch it gives
-       1.0150 V at tt against the dc bench's 1.01475 V, within the 2 mV asked.
+       1.0159 V at tt against the dc bench's 1.0158 V, within the 2 mV asked, and its 600 runs
+       took 3,727 CPU seconds (commit 0b6052d).
      - The agreement and the 200-sample runs' CPU time in the README.

@@ -4,7 +4,10 @@ Loop settling, attempt 2: short branch B units and lead at node a
 The aim is a settling constant of the reference's loop (one over 2 pi times its unity-gain
 frequency) of 0.5 us or less at every corner.
 
-This is the design on main from commit 03538c1. Branch B keeps three short mirror units
+This is the design on main from commit 03538c1. Commit 7131290 later returned the ready replica's source and sense
+pull-up to the first cut's W 2 um, L 40 um, which keeps ready's delay capacitor emptied after a
+short interruption. Their gates load the gate line, so the loop on main is slower than below
+(1.13 us, 0.88 us and 1.26 us in the CI run of 2026-12-25, commit 0b6052d). Branch B keeps three short mirror units
 (W 1 um, L 20 um), because the drain charge of long units on node b costs phase margin, the
 amplifier's tail runs at about 4.5 times the bias diode's current, and a 26 um by 26 um cap_cmim on
 node a adds phase lead, because the loop senses V(b) - V(a).

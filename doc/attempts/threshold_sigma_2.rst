@@ -7,7 +7,10 @@ This trial raised the bipolar ratio to 32 (4 against 128 units), so that ΔVBE i
 amplifier's offset reaches vref with a smaller gain. The amplifier pair is W 4 um, L 16 um, its
 loads W 2 um, L 8 um, branches A and R each take six half-current units (W 1 um, L 40 um) and R3 is
 twice as wide as R1 and R2. The total current stays near the first cut's. This is the design on
-main from commit 03538c1.
+main from commit 03538c1. Commit 7131290 later returned the ready replica's source and sense
+pull-up to the first cut's W 2 um, L 40 um, which keeps ready's delay capacitor emptied after a
+short interruption. Their gates load the gate line, so the loop on main is slower than below
+(1.13 us, 0.88 us and 1.26 us in the CI run of 2026-12-25, commit 0b6052d).
 
 Runs at commit 03538c1, 2026-12-25:
 

@@ -42,41 +42,45 @@ The npn13G2 pair of the reference is two arrays of separate instances, 4 units a
 ## Results
 
 Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
-run of `.ci/run` on a clean clone (2026-12-25, `signoff run signoff/bod.toml`, 8 cores), read from the
-run's `spec/values.csv` and its bench logs. The specification's rows are in `signoff/bod.limits.toml`, and the project's
-own rows are in `signoff/bod.toml`. A missed row is listed in `signoff/pending`.
+run of `.ci/run` on a clean clone (2026-12-25, commit 0b6052d, `signoff run signoff/bod.toml`, 8 cores),
+read from the run's `spec/values.csv` and its bench logs. The specification's rows are in
+`signoff/bod.limits.toml`, and the project's own rows are in `signoff/bod.toml`. A missed row is listed
+in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.000 V to 1.041 V | 1.007 V to 1.047 V | 0.998 V to 1.040 V |
-| Hysteresis (20 samples) | 20 mV to 60 mV | 32.2 mV to 40.5 mV | 29.6 mV to 37.9 mV | 34.5 mV to 42.4 mV |
-| Rising threshold, own row (20 samples) | at most 1.12 V | 1.081 V at most | 1.085 V at most | 1.082 V at most |
+| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.004 V to 1.034 V | 1.009 V to 1.037 V | 1.003 V to 1.034 V |
+| Falling threshold, mean less and plus 3 sigma of the 20 samples, own row | 0.975 V to 1.065 V | 0.993 V to 1.043 V | 0.998 V to 1.048 V | 0.990 V to 1.042 V |
+| Hysteresis (20 samples) | 20 mV to 60 mV | 31.8 mV to 39.9 mV | 29.2 mV to 37.5 mV | 34.1 mV to 41.8 mV |
+| Rising threshold, own row (20 samples at tt) | at most 1.12 V | 1.069 V at most | 1.070 V at most (bench logs) | 1.072 V at most (bench logs) |
 | Trips under 100 dips to 0.90 V | 0 | 0 | 0 | 0 |
 | Assertions after the dips, own row | exactly 1 | 1 | 1 | 1 |
-| Reset assertion after the falling crossing | at most 5 us | 2.83 us | 3.21 us | 2.24 us |
+| Reset assertion after the falling crossing | at most 5 us | 2.69 us | 3.21 us | 2.06 us |
 | Reset below 0.1 V from a 0.4 V rail, 10 us and 100 us ramps | at most 0.1 V | 1.1 mV, 1.2 mV | 0.6 mV, 0.6 mV | 2.0 mV, 2.0 mV |
-| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 8.73 us, 3.01 us | 12.6 us, 3.40 us | 6.37 us, 2.33 us |
-| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.10 mV | 0.08 mV | 0.02 mV |
+| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 8.75 us, 2.38 us | 12.4 us, 3.36 us | 6.08 us, 2.13 us |
+| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.22 mV | 0.21 mV | 0.07 mV |
 | Ripple at the monitor's pin, own row | at least 90 mV | 112 mV | 112 mV | 114 mV |
-| Trip level with the bank against without, own row | within 15 mV | 0.11 mV | 0.10 mV | 0.004 mV |
-| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.34 uA at 27 C, 1.44 uA at 70 C (stretch: below 2 uA) | | |
+| Trip level with the bank against without, own row | within 15 mV | 0.04 mV | 0.02 mV | 0.04 mV |
+| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.66 uA at 27 C, 1.81 uA at 70 C (stretch: below 2 uA) | | |
 | Whole sequence (function, ok) | 1 | 1 | 1 | 1 |
-| Reference loop phase margin | at least 45 deg | 60.0 deg | 49.8 deg | 70.9 deg |
-| Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 470 mV, 6.2 mV | 319 mV, 7.2 mV | 433 mV, 4.3 mV |
-| Reset held after a 1 us interruption, own row | at most 0.1 V | 1.1 mV (1.1 mV after 10 us) | 0.6 mV | 2.0 mV |
-| Rail at which ready falls, own row | at most 0.80 V | 0.685 V | 0.812 V | 0.568 V |
-| Highest RST_N below the thresholds on the dc ramp, own row (20 samples at tt) | at most 0.1 V | 0.695 V (5 of 20 above) | 0.006 V (bench logs) | 0.673 V (19 of 20 above, bench logs) |
-| vref above the tap at ready's levels, own row (20 samples at tt) | at least 30 mV | -81.9 mV (9 of 20 below) | 154.4 mV at least (bench logs) | -108.4 mV (all below, bench logs) |
-| Ready's delay, own row | at least 3 us | 5.8 us | 11.7 us | 4.7 us |
-| Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 21.1 mV | 0 mV |
+| Reference loop phase margin | at least 45 deg | 70.6 deg | 58.7 deg | 75.6 deg |
+| Reference loop settling constant, own row | at most 0.5 us | 1.13 us | 0.88 us | 1.26 us |
+| Reference error at the end of a 10 us and a 100 us ramp | at most 5 mV | 498 mV, 3.8 mV | 437 mV, 4.0 mV | 427 mV, 2.8 mV |
+| Reset held after a 1 us interruption, own row | at most 0.1 V | 1.1 mV (1.1 mV after 10 us) | 0.7 mV | 2.0 mV |
+| Rail at which ready falls, own row | at most 0.80 V | 0.835 V | 0.886 V | 0.766 V |
+| Highest RST_N below the thresholds on the dc ramp, own row (20 samples at tt) | at most 0.1 V | 0.000 V (none above) | 0.000 V (bench logs) | 0.681 V (2 of 20 above, bench logs) |
+| vref above the tap at ready's levels, own row (20 samples at tt) | at least 30 mV | 5.4 mV (3 of 20 below) | 36.0 mV at least (bench logs) | -14.5 mV (6 of 20 below, bench logs) |
+| Ready's delay, own row | at least 3 us | 5.7 us | 8.3 us | 4.2 us |
+| Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 0.27 mV | 0 mV |
+| Mirror source-gate voltage at a 0.85 V rail, own row | at most 0.6 V | 0.500 V | 0.530 V | 0.476 V |
 
-The falling threshold at tt is 1.015 V with 37.4 mV of hysteresis without mismatch, read on the dc
-bench's slow window (about 1.5 mV below the DC level, see the test environment), and the 20 samples at
-each corner have a sigma of 11.9 mV to 12.1 mV. The rows on RST_N at a low rail and on ready's margin
-take their 20 samples at tt alone, so their ss_cold and ff_hot figures above are read from the same
-run's dc bench logs (20 samples at each corner) and gate nothing there. The dc bench's ramp at the three
-corners is plotted below, from the same run (the slow windows of each run's second ramp). 13 of its 63
-runs stopped on a time step and finished on their second attempt; no window had to be widened.
+The falling threshold at tt is 1.0157 V with 36.8 mV of hysteresis without mismatch, read on the dc
+bench's slow window (about 1.5 mV below the DC level, see the test environment). The rows on the rising
+threshold, RST_N at a low rail and ready's margin take their 20 samples at tt alone, so their ss_cold
+and ff_hot figures above are read from the same run's dc bench logs (20 samples at each corner) and
+gate nothing there. The dc bench's ramp at the three corners is plotted below, from the same run (the
+slow windows of each run's second ramp). 2 of its 63 runs stopped on a time step and finished on their
+second attempt; no window had to be widened.
 
 ![dc bench at the three corners](doc/dc_sweep.png)
 
@@ -85,18 +89,19 @@ runs stopped on a time step and finished on their second attempt; no window had 
 The falling threshold's spread over mismatch is measured outside CI by `make mismatch`, which runs 200
 samples at each corner on the threshold bench (`benches/threshold.sp`). That bench powers the whole
 monitor up, then lowers the rail once through the specification's window at the dc bench's 0.2 mV/us and
-reads the threshold at the comparator's output. Without mismatch it gives 1.0158 V at tt against the dc
-bench's 1.0157 V. The run below used the commands of `make mismatch` at commit 3fb5af2 on 2026-12-25 and
-took 4,023 CPU seconds for its 600 runs (about 7 s a run, against about 30 s for a dc run).
+reads the threshold at the comparator's output. Without mismatch it gives 1.0159 V at tt against the dc
+bench's 1.0158 V (`signoff sim`, 2026-12-25). The run below used the commands of `make mismatch` at
+commit 0b6052d on 2026-12-25 and took 3,727 CPU seconds for its 600 runs (about 6 s a run, against
+about 25 s for a dc run).
 
 | Corner | Samples | Mean | Sigma | Mean less 3 sigma | Mean plus 3 sigma | Lowest | Highest |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 1.0151 V | 11.37 mV | 0.9810 V | 1.0492 V | 0.9749 V | 1.0440 V |
-| ss_cold | 200 | 1.0205 V | 11.18 mV | 0.9870 V | 1.0541 V | 0.9806 V | 1.0490 V |
-| ff_hot | 200 | 1.0132 V | 11.94 mV | 0.9774 V | 1.0490 V | 0.9724 V | 1.0443 V |
+| tt | 200 | 1.0152 V | 11.37 mV | 0.9811 V | 1.0493 V | 0.9750 V | 1.0441 V |
+| ss_cold | 200 | 1.0205 V | 11.18 mV | 0.9870 V | 1.0541 V | 0.9807 V | 1.0490 V |
+| ff_hot | 200 | 1.0135 V | 11.94 mV | 0.9777 V | 1.0493 V | 0.9727 V | 1.0447 V |
 
 Mean plus and minus 3 sigma lies inside the specification's 0.975 V to 1.065 V at every corner, but
-2 of the 600 samples fall below 0.975 V (0.9749 V at tt and 0.9724 V at ff_hot, both sample 121). The
+sample 121 falls to 0.9727 V at ff_hot, below the window, and to 0.9750 V at tt, on its edge. The
 sigma is above the 8 mV aimed at, which would keep the systematic spread plus 4 sigma inside the
 window. Three recorded attempts gave 9.7 mV at best (with three times the current and a loop four times
 too slow), and the design on main keeps the fastest loop and the supply current. The attempts are
@@ -151,34 +156,37 @@ prints its `attempts` and the CPU seconds of all of them (`cpu_s`).
 
 ## Simulation time
 
-The last `.ci/run` on a clean clone (2026-12-25, 8 cores, only the system's Python on PATH and an
-empty HOME) took 1,611 s of wall time (26.8 minutes) and 8,159 s of user CPU time (136 minutes) with
-26 s of system time, as `.ci/run` prints. That meets the 30 minutes aimed at on 8 cores and the
+The last `.ci/run` on a clean clone (2026-12-25, commit 0b6052d, 8 cores, an empty HOME) took 1,677 s
+of wall time (28.0 minutes) and 8,239 s of user CPU time (137 minutes) with 29 s of system time,
+measured with `/usr/bin/time` around `.ci/run`. That meets the 30 minutes aimed at on 8 cores and the
 170 CPU minutes budgeted for the benches, so that a 2-core machine finishes CI in about 70 minutes.
-The dc bench's fast ramp and slow windows made the difference: its 63 runs took 1,699 CPU seconds
-against 5,585 s of wall time on the earlier slow ramp. The table below sums the CPU seconds that each
-bench prints (`cpu_s`, all attempts of ngspice included) in that CI run, while eight ran at once.
+The table below sums the CPU seconds that each bench prints (`cpu_s`, all attempts of ngspice
+included) in that CI run, while eight ran at once.
 
 | Bench | Runs | CPU in all | Longest run | Runs that needed a second attempt |
 |---|---|---|---|---|
-| dc | 63 | 1,699 s | 54 s (ff_hot sample 15) | 13 |
-| dips | 3 | 1,051 s | 369 s (ff_hot) | 0 |
-| brownout | 3 | 198 s | 72 s (ff_hot) | 0 |
-| por | 6 | 1,808 s | 514 s (ff_hot, 100 us ramp) | 0 |
-| ripple | 3 | 1,000 s | 367 s (ff_hot) | 0 |
-| idd | 4 | 215 s | 63 s (ff_hot) | 0 |
-| function | 4 | 1,756 s | 489 s (ff_hot) | 0 |
+| dc | 63 | 1,579 s | 33 s (ff_hot sample 10) | 2 |
+| dips | 3 | 1,109 s | 382 s (ff_hot) | 1 |
+| brownout | 3 | 203 s | 72 s (ff_hot) | 1 |
+| por | 6 | 1,812 s | 511 s (ff_hot, 100 us ramp) | 0 |
+| ripple | 3 | 1,067 s | 378 s (ff_hot) | 0 |
+| idd | 4 | 215 s | 58 s (ff_hot) | 1 |
+| function | 4 | 1,756 s | 469 s (ff_hot) | 1 |
 | bg_dc | 3 | 9 s | 3 s | 0 |
-| Sum of the benches | 89 | 7,736 s | | 13 |
-| planted fault (function at tt) | 1 | 411 s of wall time | | |
+| Sum of the benches | 89 | 7,749 s | | 6 |
+| planted fault (function at tt) | 1 | 451 s of wall time | | |
 
-The loop bench is a plain AC deck and takes a few seconds. Each transient run with the bank is still
-over the 5 CPU minutes aimed at (por, function, dips and ripple at ff_hot), which is listed in
-`signoff/pending`. The por bench at ff_hot with a 1 us ramp, outside the rows, finished on its second
-attempt with 262 CPU seconds (`signoff sim`, 2026-12-25). A 4.17 MHz bank clock cut the function bench
-at tt by about 30 %, but was taken out again (see the design notes). ngspice's `xmu` of 0.4 cut a
-whole-monitor run by about 40 %, but it damps the package's ringing numerically (the bounce at the
-pin fell from 135 mV to 121 mV at ff_hot), so it is not used.
+The loop bench is a plain AC deck and takes a few seconds. A deck whose threshold search stops short
+ends there, so the runner's next attempt starts at once. In this run the searches of the dips,
+brownout and function benches at ss_cold stopped near 20 us and cost a few seconds each, where an
+earlier run of the whole sign-off spent 2,024 CPU seconds on one por run (design notes). Each
+transient run with the bank is still over the 5 CPU minutes aimed at (por, function, dips and ripple
+at ff_hot), which is listed in `signoff/pending`. The por bench at ff_hot with a 1 us ramp, outside
+the rows, finished on its second attempt with 262 CPU seconds (`signoff sim`, 2026-12-25, on the first
+cut). A 4.17 MHz bank clock cut the function bench at tt by about 30 %, but was taken out again (see
+the design notes). ngspice's `xmu` of 0.4 cut a whole-monitor run by about 40 %, but it damps the
+package's ringing numerically (the bounce at the pin fell from 135 mV to 121 mV at ff_hot), so it is
+not used.
 
 ## Commands
 
