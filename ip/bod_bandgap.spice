@@ -15,7 +15,7 @@ XM2 out inn tail vss sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XM3 load load vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 out load vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tail, about six times the bias diode
+* tail, 4.5 times the bias diode
 XM5 tail nbias vss vss sg13_lv_nmos w=4.5u l=10u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 .ends bod_bandgap_amp
