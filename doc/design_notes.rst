@@ -505,7 +505,8 @@ Reference redesign held back (open)
    first ones. Five samples in 20 at tt also released RST_N near 0.5 V on the ramp's way up, where
    the reference sits part-started and neither of ready's sensors reports. That second trial was
    never committed, so it is not in the project and its figures are the only record of it. Main
-   keeps the first cut's reference.
+   kept the first cut's reference until commit 03538c1 resized its devices (``Threshold sigma above
+   8 mV``). Its start-up and ready are still the first cut's.
 
 Overdriven reference (open)
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input
