@@ -3,7 +3,7 @@
 * source and its csparam ramp_end, and includes the corner last
 .include ip/bod_top.spice
 .include benches/monitor.inc
-.save v(vmon) v(rst_n) v(xdut.good) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap)
+.save v(vmon) v(rst_n) v(xdut.good) v(xdut.ready) v(xdut.xcore.vref) v(xdut.tap) v(xdut.xcore.xref.a)
 
 * A slow transient ramp, not a DC sweep: the comparator's and the Schmitt trigger's latches fold at
 * the thresholds, where a DC sweep had to solve the whole monitor afresh and could land the reference
@@ -27,6 +27,7 @@ let good = v(xdut.good)
 let ready = v(xdut.ready)
 let vref = v(xdut.xcore.vref)
 let tap = v(xdut.tap)
-wrdata dc_sweep.txt rail rst good ready vref tap
+let a = v(xdut.xcore.xref.a)
+wrdata dc_sweep.txt rail rst good ready vref tap a
 .endc
 .end

@@ -6,10 +6,10 @@
 Vsrc vdd 0 {vdd}
 
 * Reference with the break between amplifier and mirror gates
-Xamp vdd 0 b a amp_out nbias bod_bandgap_amp
+Xamp vdd 0 bt at amp_out nbias bod_bandgap_amp
 Vinject gate amp_out DC 0 AC {inject_v}
 Iinject 0 amp_out DC 0 AC {inject_i}
-Xcore vdd 0 gate a b vref ibias ready nbias bod_bandgap_core
+Xcore vdd 0 gate a b vref ibias ready nbias at bt bod_bandgap_core
 
 * Real loads on vref and ibias
 Xdivider vdd 0 tap bod_divider

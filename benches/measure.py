@@ -300,6 +300,21 @@ def ready_margins(down, up, levels):
     return margins
 
 
+def ready_headroom(down, up, rise_level):
+    """vref less node a at the corner's rail, less the same difference where ready rises.
+
+    The down half starts at the corner's rail, after the hold in which vref settles and ready rises."""
+    differences = {}
+    for half in (down, up):
+        half["vref_over_a"] = [vref - a for vref, a in zip(column(half, "vref"), column(half, "a"))]
+    found = list(zip(sweep_values(up, "ready", "rise", "rail"), sweep_values(up, "ready", "rise", "vref_over_a")))
+    if not found:
+        raise NoCrossing("ready never rises on the way up")
+    _, at_rise = min(found, key=lambda pair: abs(pair[0] - rise_level))
+    differences["ready_headroom_mv"] = (column(down, "vref_over_a")[0] - at_rise) * 1e3
+    return differences
+
+
 def figures_dc(folder):
     folder = Path(folder)
     down, up = read_sweep(folder)
@@ -307,6 +322,7 @@ def figures_dc(folder):
     levels["hyst_mv"] = (levels["vth_rise_v"] - levels["vth_fall_v"]) * 1e3
     levels.update(low_rail_figures(down, up, levels["vth_fall_v"], levels["vth_rise_v"]))
     levels.update(ready_margins(down, up, levels))
+    levels.update(ready_headroom(dict(down), dict(up), levels["ready_rise_v"]))
     return levels
 
 

@@ -26,7 +26,7 @@ GROUPS = {
                        ("bod_bandgap.spice", "bod_bandgap_core", r"XMN[12]$")],
     "mirror": [("bod_bandgap.spice", "bod_bandgap_core", r"XM[ABRI]\d+$")],
     "bipolar arrays": [("bod_npn_arrays.spice", None, r"XQ\d+$")],
-    "reference resistors": [("bod_bandgap.spice", "bod_bandgap_core", r"XR(2A|1|2B|3)$")],
+    "reference resistors": [("bod_bandgap.spice", "bod_bandgap_core", r"XR(2A\d?|1|2B\d?|3[AB])$")],
     "comparator": [("bod_comparator.spice", None, r".*")],
     "divider": [("bod_divider.spice", None, r".*")],
 }

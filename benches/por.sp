@@ -5,6 +5,10 @@
 .include benches/monitor.inc
 .include benches/search.inc
 .param tramp=10u
+* Offset forced on the reference amplifier's input device on node b, through the kit's own instance
+* parameter delvto of its PSP model; 0 but in the offset rows
+.param amp_offset=0
+.csparam amp_offset_v={amp_offset}
 .csparam ramp_time={tramp}
 .csparam quiet_from={tramp+16u}
 .csparam quiet_to={tramp+20u}
@@ -15,6 +19,10 @@ Vsrc src_pwl 0 PWL(0 0 {tramp} 1.2)
 
 .include benches/search.ctl
 .control
+* After the search, whose reset restores every instance parameter
+alter @n.xdut.xcore.xref.xamp.xm1.nsg13_lv_nmos[delvto]=$&amp_offset_v
+let delvto_set_mv = @n.xdut.xcore.xref.xamp.xm1.nsg13_lv_nmos[delvto]*1e3
+echo "forced amplifier offset: $&delvto_set_mv mV"
 tran 2n $&stop_time
 let run_end = time[length(time)-1]
 echo "ramp $&run_end $&stop_time" >> reached.txt

@@ -102,12 +102,15 @@ def sweep_rows(level_fall, level_rise, top=1.2, bottom=0.4, step=0.001, ready=(0
         level = level_fall if falling else level_rise
         ready_level = ready[0] if falling else ready[1]
         rows.append((float(index), rail, rail if rail > level else 0.0,
-                     rail if rail > ready_level else 0.0, 0.65, 0.5 * rail))
+                     rail if rail > ready_level else 0.0, 0.65, 0.5 * rail, 0.55))
     return rows
 
 
+SWEEP_HEADER = ["v-sweep", "rail", "rst", "ready", "vref", "tap", "a"]
+
+
 def sweep_files(folder, level_fall, level_rise, **options):
-    write_table(folder / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"],
+    write_table(folder / "dc_sweep.txt", SWEEP_HEADER,
                 sweep_rows(level_fall, level_rise, **options))
 
 
@@ -326,7 +329,7 @@ def test_dc_second_release_at_a_low_rail(tmp_path, halves, releases):
         if 0.6 <= row[1] <= 0.65 and (halves[0] if in_down else halves[1]):
             row = (row[0], row[1], row[1]) + row[3:]
         changed.append(row)
-    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], changed)
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER, changed)
     figures = measure.figures_dc(tmp_path)
     assert figures["low_rail_rst_v"] == pytest.approx(0.65, abs=1e-3)
     assert figures["low_rail_releases"] == releases
@@ -339,10 +342,10 @@ def test_dc_ramp_skips_its_power_up_and_hold(tmp_path):
     print("checking that the ramp's power-up from 0 V and its hold at the top are left out")
     sweep = sweep_rows(FALL, RISE)
     # 0 V to 1.2 V in 10 steps with reset and ready low, then 5 points held at the top
-    prefix = [(0.0, 0.1 * index * 1.2, 0.0, 0.0, 0.0, 0.05 * index * 1.2) for index in range(10)]
-    prefix += [(0.0, 1.2, 1.2, 1.2, 0.65, 0.6)] * 5
+    prefix = [(0.0, 0.1 * index * 1.2, 0.0, 0.0, 0.0, 0.05 * index * 1.2, 0.0) for index in range(10)]
+    prefix += [(0.0, 1.2, 1.2, 1.2, 0.65, 0.6, 0.55)] * 5
     rows = [(float(index),) + row[1:] for index, row in enumerate(prefix + sweep)]
-    write_table(tmp_path / "dc_sweep.txt", ["time", "rail", "rst", "ready", "vref", "tap"], rows)
+    write_table(tmp_path / "dc_sweep.txt", ["time"] + SWEEP_HEADER[1:], rows)
     figures = measure.figures_dc(tmp_path)
     print("dc figures", figures)
     assert figures["vth_fall_v"] == pytest.approx(FALL, abs=1e-3)
@@ -353,8 +356,8 @@ def test_dc_ramp_skips_its_power_up_and_hold(tmp_path):
 
 def test_dc_ramp_without_leaving_its_top_fails(tmp_path):
     print("checking that a ramp held at its top throughout fails")
-    rows = [(float(index), 1.2, 1.2, 1.2, 0.65, 0.6) for index in range(20)]
-    write_table(tmp_path / "dc_sweep.txt", ["time", "rail", "rst", "ready", "vref", "tap"], rows)
+    rows = [(float(index), 1.2, 1.2, 1.2, 0.65, 0.6, 0.55) for index in range(20)]
+    write_table(tmp_path / "dc_sweep.txt", ["time"] + SWEEP_HEADER[1:], rows)
     with pytest.raises(measure.MeasureError):
         measure.figures_dc(tmp_path)
 
@@ -369,7 +372,7 @@ def reset_edge(rows, start, stop, shape):
 def test_dc_reset_edge_within_the_guard_is_not_low_rail(tmp_path):
     print("checking that RST_N's own falling edge over 3 mV below the threshold is not a low-rail level")
     rows = reset_edge(sweep_rows(FALL, RISE), FALL, FALL - 0.0035, lambda rail: 0.4 * rail)
-    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER, rows)
     figures = measure.figures_dc(tmp_path)
     assert figures["low_rail_rst_v"] == 0.0
     assert figures["low_rail_releases"] == 0
@@ -378,7 +381,7 @@ def test_dc_reset_edge_within_the_guard_is_not_low_rail(tmp_path):
 def test_dc_reset_held_part_high_below_the_guard_is_low_rail(tmp_path):
     print("checking that RST_N held at 0.3 V for 10 mV below the threshold is caught")
     rows = reset_edge(sweep_rows(FALL, RISE), FALL, FALL - 0.0105, lambda rail: 0.3)
-    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER, rows)
     figures = measure.figures_dc(tmp_path)
     assert figures["low_rail_rst_v"] == pytest.approx(0.3)
 
@@ -389,7 +392,7 @@ def test_dc_release_just_below_the_rising_threshold_counts(tmp_path):
     bottom = min(range(len(rows)), key=lambda index: rows[index][1])
     rows = [row[:2] + (row[1],) + row[3:] if index > bottom and RISE - 0.0035 < row[1] <= RISE - 0.0025
             else row for index, row in enumerate(rows)]
-    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER, rows)
     figures = measure.figures_dc(tmp_path)
     assert figures["low_rail_releases"] == 1
     assert figures["vth_rise_v"] == pytest.approx(RISE, abs=1e-3)
@@ -397,12 +400,29 @@ def test_dc_release_just_below_the_rising_threshold_counts(tmp_path):
 
 def test_dc_ready_margin_reads_the_ready_crossing(tmp_path):
     print("checking that ready's margin follows vref where ready switches")
-    rows = [row[:4] + (0.65 - 0.1 * (row[1] < 0.8), row[5]) for row in sweep_rows(FALL, RISE)]
-    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"], rows)
+    rows = [row[:4] + (0.65 - 0.1 * (row[1] < 0.8),) + row[5:] for row in sweep_rows(FALL, RISE)]
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER, rows)
     figures = measure.figures_dc(tmp_path)
     # ready falls at 0.7805 V, where vref is already 0.55 V
     assert figures["ready_fall_margin_mv"] == pytest.approx(550 - 390.25, abs=0.5)
     assert figures["ready_rise_margin_mv"] == pytest.approx(650 - 415.25, abs=0.5)
+
+
+def test_dc_ready_headroom_known_answer(tmp_path):
+    print("checking ready's headroom: vref less node a at the top, less the same where ready rises")
+    # node a 50 mV higher below a 0.85 V rail, so vref less node a is 50 mV less where ready rises (0.8305 V)
+    rows = [row[:6] + (0.55 + 0.05 * (row[1] < 0.85),) for row in sweep_rows(FALL, RISE)]
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER, rows)
+    figures = measure.figures_dc(tmp_path)
+    print("dc figures", figures)
+    assert figures["ready_headroom_mv"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_dc_sweep_without_node_a_fails(tmp_path):
+    print("checking that a sweep without node a fails")
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER[:-1], [row[:6] for row in sweep_rows(FALL, RISE)])
+    with pytest.raises(measure.MeasureError):
+        measure.figures_dc(tmp_path)
 
 
 def test_sweep_splits_at_the_lowest_rail(tmp_path):
@@ -444,7 +464,7 @@ def test_dc_sweep_starting_at_its_bottom_fails(tmp_path):
     print("checking that a sweep that starts low fails")
     rows = sweep_rows(1.0205, 1.0605)
     count = len(rows) // 2
-    write_table(tmp_path / "dc_sweep.txt", ["v-sweep", "rail", "rst", "ready", "vref", "tap"],
+    write_table(tmp_path / "dc_sweep.txt", SWEEP_HEADER,
                 rows[count:] + rows[1:count + 1])
     with pytest.raises(measure.MeasureError):
         measure.figures_dc(tmp_path)

@@ -11,7 +11,7 @@ XMB ibn ibn 0 0 sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
 set num_threads=1
-save v(setpoint) v(vdd) v(vref) v(xbg.gate) i(vdd) i(vib) v(ready) v(xbg.xcore.sense)
+save v(setpoint) v(vdd) v(vref) v(xbg.gate) i(vdd) i(vib) v(ready) v(xbg.xcore.okb)
 
 * settle, then ramp the rail down slowly
 echo "bg_dc: ramping the rail down"
@@ -19,8 +19,8 @@ tran 0.5u 940u
 let run_end = time[length(time)-1]
 echo "ramp $&run_end 940e-6" >> reached.txt
 
-* measure ready's delay after the core first carries its current
-meas tran t_sense when v(xbg.xcore.sense)=0.3 fall=1
+* measure ready's delay after its comparator first sees vref above node a
+meas tran t_sense when v(xbg.xcore.okb)=0.3 fall=1
 meas tran t_ready when v(ready)=0.6 rise=1
 let ready_delay_us = (t_ready - t_sense)*1e6
 echo "ready_delay_us = $&ready_delay_us"
