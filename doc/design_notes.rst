@@ -200,6 +200,125 @@ Ready's falling level at ss_cold and ff_hot (open)
    each corner (``signoff sim`` of ``dc``, 2026-12-25). Ready from vref against VBE is the next
    step.
 
+Regulation ended near 0.9 V at ss_cold
+   After the resizing (four units in branch A) the amplifier's input pair sat on nodes a and b near
+   0.61 V at ss_cold, its tail near 0.30 V, and its output could not pull the gate line below about
+   0.32 V, so the mirror lost its current below a 0.9 V rail: vref was 13 mV low at 0.90 V and 56 mV
+   low at 0.85 V, and vref less node a, 43 mV when regulated, fell through 30 mV at 0.90 V. A ready
+   from vref against node a would then have fallen far above the 0.80 V row. The pair now reads
+   taps of R2A and R2B at four fifths of nodes a and b, which lowers its tail by about 0.12 V, and
+   the loop regulates down to about 0.83 V at ss_cold. The taps take a fifth of the amplifier's
+   gain and multiply its offset by 1.25 at vref, so the tail is six times the bias diode instead of
+   4.5. A pair of W 5.5 um, L 22 um with larger loads, to win the offset back, left 32 degrees of
+   phase margin at ss_cold and was dropped. The threshold's sigma with the taps is 13.9 mV at tt
+   (40 samples of the threshold bench, seed 1, on the reference before ready's redesign, ``signoff
+   sim``, 2026-12-25), against 12.5 mV over 100 samples before (``Threshold sigma above 8 mV``).
+   All figures in this entry before the fix come from decks outside signoff on designs that were
+   not committed.
+
+vref rose near 0.8 V with the larger tail
+   With the tail at six times the bias diode and the loads still W 2 um, L 8 um, vref rose 5 mV as
+   the rail fell to 0.80 V at ss_cold, because the loads then carried more than the mirror's
+   source-gate voltage allows and the diode side of the pair left saturation first (``vref rises as
+   the rail falls at ss_cold``). The loads are W 2.7 um, L 8 um, in proportion to the tail; the
+   bg_dc bench's rise is 0 mV at tt and ff_hot and 0.38 mV at ss_cold (``signoff sim`` of
+   ``bg_dc``, 2026-12-25, commit 0d6e145).
+
+Ready's window at ss_cold
+   With four units in branch A, node a sits 36 mV higher than with sixteen, and vref less node a is
+   only 43 mV to 46 mV when regulated at ss_cold (155 mV at ff_hot). Trips of 30 mV and 50 mV, as
+   planned for the first cut's reference, would leave many samples at ss_cold in reset. The trips
+   now scale with temperature: the comparator's pair of weak-inversion units (5 and, with
+   hysteresis, 6 against 12) gives an offset of n Ut ln(ratio), and its node-a side reads a lower
+   tap of R2A (0.766 against the vref tap's 0.8), which takes 0.034 of a VBE off and so falls with
+   temperature. A first cut with 5 and 6 against 6 units on the amplifier's own tap met the margin
+   at ss_cold but at ff_hot let vref fall to 7 mV above the tap where ready fell, and released RST_N
+   at 0.58 V in one sample of 20 (``signoff sim`` of ``dc`` with 20 samples, 2026-12-25, design
+   not committed). On commit 0d6e145, 20 samples a corner give vref less node a at the corner's rail
+   less the same where ready rises of 70 mV to 88 mV at tt, 31 mV to 50 mV at ss_cold and 140 mV
+   to 160 mV at ff_hot, vref at least 110 mV, 128 mV and 76 mV above the tap at ready's levels,
+   ready falling at 0.71 V to 0.72 V, 0.74 V to 0.76 V and 0.65 V to 0.66 V, and RST_N at most
+   6 mV below the thresholds (``signoff sim`` of ``dc``, 2026-12-25).
+
+Ready's comparator read its own tail as high
+   The comparator's output can fall only to its pair's tail, about 0.3 V at ff_hot. At a 0.6 V rail
+   an inverter read that as high, so ready rose at 0.6 V at ff_hot while vref lay 47 mV below node
+   a (deck outside signoff, design not committed). A PMOS common-source stage against a copy of the
+   tail's bias now follows the comparator, so its output is low only while the comparator's output
+   is near the rail.
+
+Node a lags the kick
+   Node a carries the loop's 26 um by 26 um cap_cmim. When the kick pulled the gate line, node b
+   rose within a microsecond while node a took 3 us to 5 us to charge, so the amplifier saw node b
+   above node a and pushed the gate line back up against the kick, and the core crawled until the
+   rail reached about 1.1 V. A long NMOS follower from the rail, on while start is high, now charges
+   node a with the mirror, so the amplifier helps the kick. A kick from the gate line straight into
+   node a held the gate line at node a's level and could not give the mirror its current at a low
+   rail, and a strong follower lifted node a 45 mV above its settled value and overdrove the core
+   (decks outside signoff, designs not committed).
+
+Kick that grows with the rail
+   A kick through a source resistor from a start node at the rail held the gate line at a fixed
+   voltage while the rail ramped, so the mirror's source-gate voltage grew with the rail and vref
+   overshot to 0.95 V to 1.04 V. Start is now held near a VBE by a diode-connected npn13G2, so the
+   kick's current (below 1 uA by hand, through about 200 kOhm) hardly moves with the rail, and the kick returns
+   through a short PMOS of 13 times a mirror unit's aspect ratio, switched in while start is high,
+   which bounds the gate line's source-gate voltage whatever the rail. The inverter that switches
+   it has a strong NMOS, because start's high level is only a VBE; with a symmetric inverter the
+   replica was only half connected at ss_cold and the clamp did nothing.
+
+Loop sped up when the replica went
+   Removing the ready replica's source and sense pull-up took 160 um2 of gate off the gate line. The
+   loop's unity-gain frequency rose by a fifth and its phase margin at ss_cold fell to 42.8 degrees,
+   under the 45 degree row. Two spare mirror units (W 2 um, L 40 um, source and drain on the rail)
+   put that gate back: 60, 56 and 71 degrees at tt, ss_cold and ff_hot (``signoff sim`` of
+   ``loop``, 2026-12-25, commit 0d6e145). In the drawn core they also serve as the mirror array's
+   end dummies.
+
+Start-up copies saturate
+   The two copies of branch A's bipolar unit that release start saturate once start is low, and a
+   saturated npn13G2 draws about its active current from its base, so node a carries roughly two
+   more units' worth of current at its base than the arrays alone. The loop's DC gain at ff_hot
+   fell from 33.7 dB to 27 dB. A follower from vref that would have held the copies' collectors
+   near 0.25 V also lifted start whenever vref overshot, which kept the kick on and held vref at
+   1.04 V at tt in the loop bench's operating point, a latch that the kick must not have; it was
+   dropped (deck outside signoff, design not committed). The copies stay as they are, behind an
+   NMOS gated by vref, and their share of node a's current is part of the threshold's mismatch
+   draw.
+
+Ready after a short interruption, without the replica
+   Without the replica, nothing coupled into ready's path as the rail came back (``Ready held high
+   after a short interruption``). The function bench at tt then missed its row: after the 1 us
+   interruption RST_N rose to 0.44 V with the rail (``signoff sim`` of ``function``, 2026-12-25, on
+   commit 0d6e145). The delay capacitor kept 0.28 V at tt and 0.35 V at ss_cold through the rail's
+   PMOS, which the ready buffer reads as high at a returning 0.3 V to 0.5 V rail, where no biased
+   device works yet. A comparator discharge through 3 MOhm instead of a copy of the bias only moved
+   the release from 0.44 V to 0.37 V at tt and left ss_cold at 0.47 V; a wider discharge PMOS left
+   0.23 V; and 50 fF from the buffer's middle node to the rail did nothing, because the node is
+   pushed as far down when the rail falls as it is lifted when the rail returns (decks outside
+   signoff on an ideal rail, designs not committed). Node a, whose capacitor discharges through
+   4 MOhm, still holds 0.27 V to 0.33 V a microsecond after the rail has gone, so a PMOS from node
+   a, gated by the rail, now turns on an NMOS that empties the delay capacitor to zero while the
+   rail is below node a. On the same ideal rail RST_N is then below 10 mV from a 0.39 V rail up at
+   every corner, and the function bench meets its row at tt and ss_cold with 1.1 mV and 0.6 mV
+   (``signoff sim`` of ``function``, 2026-12-25). With that PMOS in a well of its own on node a,
+   the loop bench's operating point failed at ss_cold ('timestep too small' in the transient
+   fallback), so its well is on the rail, where node a forward-biases it only while the rail is
+   down, as it does the mirror's drains.
+
+Start-up on the 10 us ramp (open)
+   With the kick bounded and released at about 70 % of the current, vref at the end of the 10 us
+   ramp is 27.8 mV off its settled value at tt on the por bench (``signoff sim`` of ``por``,
+   2026-12-25, commit 0d6e145) and 20 mV to 50 mV off with the amplifier's offset forced to plus or
+   minus 2.9 mV on the bg_startup bench, against 420 mV to 500 mV with the first cut's start-up;
+   the 100 us ramp meets the row at every corner. At ss_cold the loop regulates only above a
+   0.83 V rail, 7.3 us into the ramp, and settles with a constant near 1.15 us, so 5 mV at 10 us
+   needs the core within about 50 mV of its settled vref by then, which no kick that holds at every
+   corner gives. A lower clamp (a replica of 32 times the unit's aspect ratio) gave 10 mV at tt and
+   13 mV at ff_hot but left ss_cold 324 mV low, and a weaker follower with it left tt 44 mV low
+   (deck outside signoff on an ideal ramp, designs not committed). The attempts recorded on main
+   are in the pages titled ``Start-up, attempt 1`` to ``3``.
+
 Comparator
 ----------
 

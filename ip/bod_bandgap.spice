@@ -96,7 +96,7 @@ XQSC start start vss vss npn13G2 Nx=1 selft=0
 XCW6 start vss cparasitic c=5f
 
 * kick, bounded in current and in the source-gate voltage that it leaves on the gate line
-* about 0.5 uA from start's VBE across the source resistor
+* below 1 uA by hand, from start's VBE across the source resistor
 XMS gate start kick vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRS kick vss vss rhigh w=0.5u l=60u
 XCW7 kick vss cparasitic c=5f
@@ -163,16 +163,25 @@ XCW10 okb vss cparasitic c=5f
 XMD1 delay gate vdd vdd sg13_lv_pmos w=0.5u l=55u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCD delay vss cap_cmim w=7u l=7u
 XCW11 delay vss cparasitic c=5f
-* Empty it through twice the bias diode's current, by hand about 0.3 us to the buffer's threshold, so a glitch of ok
-* shorter than a dip leaves ready high
-XMD2 delay okb dsink vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD9 dsink nbias vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Empty it through about 3 MOhm, about 0.27 us with the capacitor and gates, so a glitch of okb shorter than a
+* dip leaves ready high; a resistor rather than a copy of the bias, so that the path works while the bias is low
+XMD2 delay okb dsink vss sg13_lv_nmos w=2u l=0.15u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRD dsink vss vss rhigh w=0.5u l=925u
 XCW12 dsink vss cparasitic c=5f
 * Hold ready low while start is high: start rises without bias once vref has collapsed, so this holds ready low
 * below the comparator's headroom as well as during start-up
 XMD8 delay kickon vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Discharge the delay capacitor through a PMOS gated by the rail, so it empties even while the rail is down
 XMD3 vss vdd delay delay sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* That PMOS leaves 0.25 V to 0.4 V, which the ready buffer reads as high at a returning 0.3 V to 0.5 V rail,
+* where no biased device works yet. Node a keeps about 0.3 V on its capacitor for microseconds after the
+* rail falls, so a PMOS from node a, gated by the rail, drives an NMOS that empties the delay capacitor while
+* the rail is below node a
+XMZ1 rg vdd a vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small, it holds rg at ground while the rail is up
+XMZ2 rg vdd vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMZ3 delay rg vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCW18 rg vss cparasitic c=5f
 
 * buffer ready
 * Weak NMOS in the first inverter raises its threshold above half the rail
