@@ -25,6 +25,7 @@ def main(output, folders):
             rail = table["rail"]
             axes.plot(rail, table["vref"], "C0" + style, label=f"vref, {label}")
             axes.plot(rail, table["tap"], "C1" + style, label=f"tap, {label}")
+            axes.plot(rail, table["a"], "C4" + style, label=f"node a, {label}")
             axes.plot(rail, table["ready"], "C2" + style, label=f"ready, {label}")
             axes.plot(rail, table["rst"], "C3" + style, label=f"RST_N, {label}")
         axes.set_xlabel("Rail (V)")
