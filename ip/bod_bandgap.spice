@@ -96,14 +96,13 @@ XQSC start start vss vss npn13G2 Nx=1 selft=0
 XCW6 start vss cparasitic c=5f
 
 * kick, bounded in current and in the source-gate voltage that it leaves on the gate line
-* about 2 uA by hand, from start's VBE across about 100 kOhm; twice the current with twice the replica below ended the
-* 10 us ramp nearer its settled vref than half, one and a half or twice as much (design notes)
+* below 1 uA by hand, from start's VBE across the source resistor
 XMS gate start kick vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRS kick vss vss rhigh w=0.5u l=30u
+XRS kick vss vss rhigh w=0.5u l=60u
 XCW7 kick vss cparasitic c=5f
-* A short PMOS of 27 times a mirror unit's aspect ratio, switched in while start is high, returns the kick to the rail,
+* A short PMOS of 13 times a mirror unit's aspect ratio, switched in while start is high, returns the kick to the rail,
 * so the gate line stops near the source-gate voltage of the mirror's nominal current however fast the rail climbs
-XMRP gate gate rtop vdd sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRP gate gate rtop vdd sg13_lv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * switch, wide and short so that it drops little
 XMRS rtop startb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCW14 rtop vss cparasitic c=5f
