@@ -61,7 +61,8 @@ Start-up oscillation at ss_cold
    vref to 1.3 V, the loop overshot on the way back below the start level, and the kick fired again
    every 4 us. The kick is now L = 8 um. It still drives vref to about 1.26 V at the end of a 10 us
    ramp, because the 4.5 pF compensation capacitor ties the gate line to the rail, so the
-   ``ref_startup`` row at 10 us is missed. This is open.
+   ``ref_startup`` row at 10 us is missed. The kick has since been redesigned (``Kick that grows
+   with the rail`` and ``Start-up on the 10 us ramp``).
 
 Ready's delay
    The first delay (10 nA into 180 fF) held ready back by 19 us at tt and 34 us at ss_cold. The delay
@@ -158,8 +159,9 @@ Ready held high after a short interruption
    0.745 V, 0.615 V), but ready then rose with vref below the tap even without mismatch, and the
    por bench's 100 us ramp at ff_hot released RST_N at a 0.75 V rail (CI run of 2026-12-25, commit
    3fb5af2). The specification's por rows come first, so W 2 um, L 40 um stays and ready_fall is
-   listed. The hold after an interruption rests on coupling, not on a device sized for it, so
-   ready's redesign must empty the capacitor by its own means and set its levels from vref.
+   listed. The hold after an interruption rested on coupling, not on a device sized for it; the
+   redesigned ready empties the capacitor by its own means (``Ready after a short interruption,
+   without the replica``).
 
 Long runs after a short search
    The same run spent 2,024 CPU seconds on the por bench's 100 us ramp at ss_cold, because its
@@ -188,17 +190,22 @@ Loop slower than 0.5 us (open)
    frequency goes as the amplifier's transconductance over the gate line's capacitance. More tail
    current brings back the overdriven state and costs phase margin at node b, and a smaller
    mirror raises the threshold's sigma, so the row stays missed after three attempts
-   (``Loop settling, attempt 1`` to ``3``).
+   (``Loop settling, attempt 1`` to ``3``). With the amplifier on taps at four fifths, its tail at
+   six times the bias diode and two spare mirror units on the gate line in place of the replica's
+   gates, the constants are 1.30 us, 1.09 us and 1.37 us with 63.5, 51.0 and 70.7 degrees (CI run of
+   2026-12-25, commit 8cd2e1a); one and a half times that tail left 39 degrees at ss_cold
+   (``signoff sim`` of ``loop``, 2026-12-25, uncommitted copy).
 
-Ready's falling level at ss_cold and ff_hot (open)
+Ready's falling level at ss_cold and ff_hot
    The replica tracks VBE, while the vref branch needs vref plus the mirror's saturation voltage
    whatever the temperature. In the CI run of 2026-12-24 ready falls at 0.813 V at ss_cold, above
    the 0.80 V row, and at 0.571 V at ff_hot, where vref has already fallen below the tap, so the DC
    sweep at ff_hot without mismatch shows RST_N high between 0.57 V and 0.64 V. With the resized
    reference (commit 03538c1) ready falls at 0.705 V, 0.771 V and 0.648 V at tt, ss_cold and
    ff_hot, which meets the row, but RST_N still rises at a low rail in 12 to 16 samples of 20 at
-   each corner (``signoff sim`` of ``dc``, 2026-12-25). Ready from vref against VBE is the next
-   step.
+   each corner (``signoff sim`` of ``dc``, 2026-12-25). Ready now compares the filtered vref with
+   node a (``Ready's window at ss_cold``), and falls at 0.714 V, 0.753 V and 0.652 V with RST_N
+   held at every sample (CI run of 2026-12-25, commit 8cd2e1a).
 
 Regulation ended near 0.9 V at ss_cold
    After the resizing (four units in branch A) the amplifier's input pair sat on nodes a and b near
@@ -261,8 +268,9 @@ Kick that grows with the rail
    A kick through a source resistor from a start node at the rail held the gate line at a fixed
    voltage while the rail ramped, so the mirror's source-gate voltage grew with the rail and vref
    overshot to 0.95 V to 1.04 V. Start is now held near a VBE by a diode-connected npn13G2, so the
-   kick's current (below 1 uA by hand, through about 200 kOhm) hardly moves with the rail, and the kick returns
-   through a short PMOS of 13 times a mirror unit's aspect ratio, switched in while start is high,
+   kick's current (below 1 uA by hand, through about 200 kOhm) hardly moves with the rail, and the
+   kick returns through a short PMOS of 13 times a mirror unit's aspect ratio, switched in while
+   start is high,
    which bounds the gate line's source-gate voltage whatever the rail. The inverter that switches
    it has a strong NMOS, because start's high level is only a VBE; with a symmetric inverter the
    replica was only half connected at ss_cold and the clamp did nothing.
@@ -308,16 +316,19 @@ Ready after a short interruption, without the replica
 
 Start-up on the 10 us ramp (open)
    With the kick bounded and released at about 70 % of the current, vref at the end of the 10 us
-   ramp is 27.8 mV off its settled value at tt on the por bench (``signoff sim`` of ``por``,
-   2026-12-25, commit 0d6e145) and 20 mV to 50 mV off with the amplifier's offset forced to plus or
-   minus 2.9 mV on the bg_startup bench, against 420 mV to 500 mV with the first cut's start-up;
-   the 100 us ramp meets the row at every corner. At ss_cold the loop regulates only above a
-   0.83 V rail, 7.3 us into the ramp, and settles with a constant near 1.15 us, so 5 mV at 10 us
-   needs the core within about 50 mV of its settled vref by then, which no kick that holds at every
-   corner gives. A lower clamp (a replica of 32 times the unit's aspect ratio) gave 10 mV at tt and
-   13 mV at ff_hot but left ss_cold 324 mV low, and a weaker follower with it left tt 44 mV low
-   (deck outside signoff on an ideal ramp, designs not committed). The attempts recorded on main
-   are in the pages titled ``Start-up, attempt 1`` to ``3``.
+   ramp was 41.2 mV, 107.7 mV and 25.2 mV off its settled value at tt, ss_cold and ff_hot (CI run of
+   2026-12-25, commit 8cd2e1a), against 420 mV to 500 mV with the first cut's start-up; the 100 us
+   ramp meets the row at every corner. Three attempts are recorded (``Start-up, attempt 1`` to
+   ``3``); the third, twice the kick's current into twice the replica, ended the ramp 7.3 mV,
+   17.3 mV and 16.2 mV off on the por bench (``signoff sim``, 2026-12-25, commit 07c1e44), but in
+   the CI run at commit 7c16657, which kept it, the loop bench's operating point at ss_cold settled
+   part-started (V(b) - V(a) of -72.7 mV, vref 0.42 V), a second DC state that the stronger kick
+   and its wider replica hold against the amplifier. Main went back to the first attempt (commit
+   eb8df74). The loop bench's operating point is the only search for such a state; with the first
+   attempt it regulates at every corner (CI run of 2026-12-25, commit 8cd2e1a). At ss_cold the loop regulates only above a 0.83 V rail, 7.3 us into the ramp,
+   and settles with a constant near 1.1 us, so 5 mV at 10 us needs the core within about 50 mV of
+   its settled vref by then. A lower clamp left ss_cold far short, and more kick current overshot
+   further at tt and ss_cold, so the row waits on a faster loop (``Loop slower than 0.5 us``).
 
 Comparator
 ----------
@@ -590,7 +601,7 @@ Where the bipolars stop the time step
    runner's retry covers it, and the start-up's redesign will change the events at which it
    happens.
 
-vref filter and slower clock taken out (open)
+vref filter and slower clock taken out
    vref was routed to the comparator through a filter matched to the tap's (rhigh of 1.4 MOhm into
    0.36 pF), and the bank's clock went to 4.17 MHz. In the por bench at tt (``signoff sim``,
    2026-12-24) the comparator's vref input then carried 1.05 mV of the bank's bounce against the
@@ -600,9 +611,11 @@ vref filter and slower clock taken out (open)
    branch A's bipolars at 15 us, during the first cut's start-up. Both rows were met before.
    The cause was not separated between the two changes in the time left, so both were taken out.
    The first cut's reference start-up is the likely weak point (its low-rail states are
-   findings 11 and 12), and both changes return with the redesigned reference.
+   findings 11 and 12). The vref filter is back with the redesigned reference (commit 0d6e145),
+   and the por rows hold at every corner (CI run of 2026-12-25, commit 8cd2e1a); the bank's clock
+   stays at 6.25 MHz.
 
-Reference redesign held back (open)
+Reference redesign held back
    A redesign of the reference's start-up and ready (a kick bounded by a mirror replica and
    released on branch A's current, ready from the vref branch's headroom and the amplifier's floor,
    and an amplifier pair of W 2 um, L 16 um) met ready_fall, ref_sag_only and the 100 us start-up
@@ -625,14 +638,18 @@ Reference redesign held back (open)
    the reference sits part-started and neither of ready's sensors reports. That second trial was
    never committed, so it is not in the project and its figures are the only record of it. Main
    kept the first cut's reference until commit 03538c1 resized its devices (``Threshold sigma above
-   8 mV``). Its start-up and ready are still the first cut's.
+   8 mV``). Its start-up and ready were the first cut's until the redesign described from
+   ``Regulation ended near 0.9 V at ss_cold`` on.
 
-Overdriven reference (open)
+Overdriven reference
    The reference has a second stable state in DC with node b above 1 V. There the amplifier's input
    pair leaves its common-mode range, its output stays low and the mirror stays wide open. vref is
    then high, so the comparator reports a low rail and reset is held, which is safe but never
    releases. The transient runs at tt pass through the start-up overshoot without being caught in
-   it. Limiting node b or widening the amplifier's input range is the next step.
+   it. The overdrive bench now starts the reference with its loads from that state (gate line at
+   ground, node b at the rail) at every corner, and vref is within 2.94 mV of its settled value
+   20 us later at worst (CI run of 2026-12-25, commit 8cd2e1a), so the state does not hold in the
+   design on main; node b is not clamped.
 
 A csparam read by another parameter
    The idd bench's window was first written as ``.csparam`` lines that read one another, and

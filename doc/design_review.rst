@@ -40,20 +40,22 @@ First review of the plan
        reference sat below the tap.
      - Serious
      - Ready is combined with good ahead of the filter and its rise is delayed by a small mirror
-       current into a cap_cmim (5.7 us at tt). Ready senses a replica branch that needs about
-       200 mV more rail than the core, so it stays low until the core regulates. Note that ready
-       low also forces the filter's output low directly, so a falling ready asserts reset without
-       the filter delay.
-     - Rows ``por_hold``, ``por_release``, ``function_tt``, ``function``, ``ready_fall`` and
-       ``ready_delay``.
+       current into a cap_cmim (4.6 us at tt, 13.7 us at ss_cold and 4.4 us at ff_hot on the bg_dc bench, CI run of 2026-12-25, commit 8cd2e1a). This line first said that ready sensed a replica branch and
+       that a falling ready reached RST_N without the filter's delay; both are superseded. Ready
+       now compares the filtered vref with node a (case 23) and is high only while the reference
+       regulates, and its fall passes a delay of its own: the delay capacitor empties through
+       about 3 MOhm, about 0.27 us by hand, longer than a dip (case 27). The filter still holds its
+       output low while ready is low.
+     - Rows ``por_hold``, ``por_release``, ``function_tt``, ``function``, ``ready_fall``,
+       ``ready_delay``, ``ready_margin``, ``low_rail_hold`` and ``dip_immunity``.
    * - 4
      - The dips reach about 0.85 V at the monitor's pin, below the plan's headroom point, so ready
        could drop on every dip.
      - Serious
-     - Ready falls at 0.835 V, 0.886 V and 0.766 V of rail at tt, ss_cold and ff_hot on the dc
-       bench's ramp (``signoff sim`` of ``dc``, 2026-12-25), above the row at tt and ss_cold, which
-       is listed (design notes). The dips do not reach it through ready's delay, and the dips rows
-       hold at every corner in CI.
+     - Ready falls at 0.714 V, 0.753 V and 0.652 V of rail at tt, ss_cold and ff_hot on the dc bench's ramp (CI run of 2026-12-25, commit 8cd2e1a),
+       under the 0.80 V row, because the amplifier now reads taps at four fifths of nodes a and b
+       and the reference regulates down to about 0.83 V at ss_cold (design notes). The dips rows
+       hold at every corner in the same run.
      - Rows ``dip_immunity``, ``ripple_shift`` and ``ready_fall``.
    * - 5
      - npn13G2 mismatch is drawn per instance, so one unit against eight gives about 27 mV of
@@ -119,8 +121,12 @@ The cases of this review are lettered, because its numbers repeated those of the
      - Serious
      - Start-up senses the bipolars' own current on node a, and ready senses a replica branch whose
        bipolars carry a copy of the core current, so neither lets go until the bipolars conduct.
-     - The power-up ramps of the por and function benches. The runs with the amplifier's offset
-       forced to plus and minus 3 sigma are not built yet and are listed in ``signoff/pending``.
+     - The power-up ramps of the por and function benches, and runs with the amplifier's offset
+       forced to plus and minus 3 sigma of its devices' threshold mismatch (2.9 mV, the pair's and
+       the loads' sigma from the kit's coefficients taken at full weight), set on the input device
+       on node b through the kit's own PSP instance parameter delvto: row ``startup_offset`` on the
+       bg_startup bench at both ramps and every corner (100 us met, 1.9 mV to 3.9 mV; 10 us missed, 19.4 mV to 49.0 mV,
+       listed) and row ``por_hold_offset`` on the por bench at tt (1.1 mV at both offsets), CI run of 2026-12-25, commit 8cd2e1a.
    * - C
      - The inverter bank had no minimum strength, so the transient rows could pass on a quiet
        rail.
@@ -160,19 +166,27 @@ Review of the first cut
      - With mismatch, RST_N rises between 0.56 V and 0.64 V of rail in the DC sweep at ff_hot,
        where ready is up but vref lies below the tap.
      - Serious
-     - Not answered in the circuit yet. A row of the project's own holds RST_N below 0.1 V from
-       5 mV under each threshold down to 0.4 V on the dc bench's ramp, and reads every release.
-     - Row ``low_rail_hold`` (20 samples at tt, met since commit 7131290; at ff_hot the dc
-       bench shows RST_N up to 0.681 V in 2 of 20 samples, ``signoff sim``, 2026-12-25), with known-answer tests of a second
-       release, of a release 3 mV below the rising threshold and of RST_N's own edge; missed rows
-       are listed in ``signoff/pending``.
+     - Ready compares the filtered vref with node a, so it is high only while the reference
+       regulates, and the reference now regulates down to about 0.83 V at ss_cold. A row of the
+       project's own holds RST_N below 0.1 V from 5 mV under each threshold down to 0.4 V on the dc
+       bench's ramp, and reads every release.
+     - Rows ``low_rail_hold`` and ``ready_margin``, 20 samples at every corner (RST_N at most 6.7 mV, 1.7 mV and 7.9 mV at tt, ss_cold and ff_hot; vref at
+       least 111 mV, 128 mV and 76 mV above the tap where ready switches; CI run of 2026-12-25, commit 8cd2e1a), with known-answer tests of a second
+       release, of a release 3 mV below the rising threshold and of RST_N's own edge.
    * - 12
      - The start-up kick drives vref towards the rail at the end of a 10 us ramp, and a second,
        overdriven DC state exists.
      - Serious
-     - Not answered yet.
-     - Row ``ref_startup`` (missed at 10 us, listed); ``reference_overdrive`` in
-       ``signoff/pending``.
+     - The kick is bounded: start sits at a VBE, so the kick's current hardly moves with the rail,
+       and it returns through a short replica of a mirror unit that stops the gate line near the
+       mirror's nominal source-gate voltage; it is released once two copies of branch A's bipolar
+       unit outrun start's pull-up, near 70 % of the core current, with no latch. A follower charges
+       node a's capacitor meanwhile, so the amplifier helps the kick. The overdrive bench starts the
+       reference with its loads from the overdriven state (gate line at ground, node b at the rail)
+       and reads vref 20 us later against its settled value; the state does not hold at any corner.
+     - Row ``overdrive_recovery`` at every corner (2.94 mV, 0.66 mV and under 0.01 mV at tt, ss_cold and ff_hot; CI run of 2026-12-25, commit 8cd2e1a). Row ``ref_startup``:
+       the 100 us ramp is met at every corner (3.0 mV, 3.5 mV and 2.0 mV), the 10 us ramp is not (41.2 mV, 107.7 mV and 25.2 mV, listed
+       in ``signoff/pending`` with its analysis and attempts).
    * - 13
      - A dead monitor (reference never started, comparator stuck high) passed the dips bench with
        0 trips, and the ripple bench never checked that its second run carried the ripple.
@@ -205,19 +219,20 @@ Review of the first cut
      - The comparator's latch kicks back into vref through the input pair's gate-drain
        capacitance.
      - Risk at layout
-     - Not answered yet. A filter in vref's path, which would take the kickback, was tried and
-       taken out again (design notes); the kickback of the drawn core is still to be run.
-     - Listed under ``layout`` in ``signoff/pending``.
+     - vref now reaches the comparator through an rhigh of about 1.39 MOhm into a cap_cmim equal to
+       the tap's, so the kickback lands on that filter's capacitor rather than on vref, as on the
+       tap. The kickback of the drawn core is still to be run.
+     - The dc and ripple rows on the schematic (CI run of 2026-12-25, commit 8cd2e1a); the drawn core's runs are listed under
+       ``layout`` in ``signoff/pending``.
    * - 17
      - vref carried 26 to 37 mV of the bank's bounce, and no row compared the threshold under the
        bank with the threshold on a quiet rail.
      - Serious
      - A row of the project's own compares the ripple bench's clean trip level with the same ramp
-       with the bank stopped. A filter in vref's path cut the bounce at the comparator's vref
-       input to that of the tap, but was taken out again with the first cut's reference (design
-       notes). On the redesigned reference, which drops the start node's pull-up gate on vref,
-       vref itself carried 1.3 mV instead of 28 mV (por bench at tt, ``signoff sim``, 2026-12-24,
-       on the trial redesign of commit 0033043, which commit 1f82e86 reverted).
+       with the bank stopped. vref reaches the comparator through an RC matched to the tap's, and
+       ready reads a tap of vref filtered with the same time constant, so the bank's bounce reaches
+       both inputs alike. vref itself still carries about 21 mV peak to peak at tt before the
+       filter (por bench, ``vref_pp_mv``, CI run of 2026-12-25, commit 8cd2e1a).
      - Row ``bank_shift`` (within 15 mV) at every corner; the por bench prints vref's
        peak-to-peak at the bank's clock once settled (``vref_pp_mv``).
 
@@ -237,8 +252,11 @@ Review of the revised plan
      - A replica on the mirror's gate line cannot see the amplifier's floor at ss_cold, so ready
        stays high while vref meets the tap.
      - Serious
-     - Not answered yet.
-     - Listed in ``signoff/pending`` (``ready_regulation``).
+     - Ready no longer looks at the gate line: it compares the filtered vref with node a, and vref
+       is the mirror's current times R3, so ready falls when the mirror loses its current for any
+       reason, the amplifier's floor included. ``ready_regulation`` is off the pending list.
+     - Rows ``ready_fall``, ``ready_margin`` and ``low_rail_hold`` at every corner, 20 samples
+       where mismatch matters (CI run of 2026-12-25, commit 8cd2e1a).
    * - 19
      - Shorter decks alone cannot bring the transients under 240 CPU minutes at the first cut's
        cost per point.
@@ -257,9 +275,11 @@ Review of the revised plan
        node b's capacitance down. The loop bench fails where its operating point does not
        regulate (V(b) - V(a) beyond 5 mV), because a failed operating point falls back to a
        transient that can settle in the overdriven state.
-     - Row ``ref_phase_margin`` at every corner (70.6, 58.7 and 75.6 degrees at tt, ss_cold and
-       ff_hot, CI run of 2026-12-25, commit 0b6052d), with known-answer tests of the
-       operating-point check.
+     - Row ``ref_phase_margin`` at every corner (63.5, 51.0 and 70.7 degrees at tt, ss_cold and
+       ff_hot with the amplifier on taps and two spare mirror units on the gate line, CI run of
+       2026-12-25, commit 8cd2e1a), with known-answer tests of the operating-point check. The check
+       caught a part-started operating point at ss_cold in the CI run at commit 7c16657, whose
+       stronger start-up kick was then reverted (design notes).
    * - 21
      - A 3 sigma row estimated from 20 samples flips with the draw.
      - Moderate
@@ -293,9 +313,10 @@ Review of the revised low-supply plan and of the benches
      - Start-up can't settle to 5 mV within the 10 us ramp at the first cut's loop speed, which
        needs a settling constant of 0.5 us or less at ss_cold.
      - Serious
-     - Three recorded attempts did not reach 0.5 us. The design on main settles with 1.13 us at
-       tt, 0.88 us at ss_cold and 1.26 us at ff_hot (CI run of 2026-12-25, commit 0b6052d), and
-       the best attempt with 0.78 us to 1.10 us. Doubling the amplifier's tail reached 0.51 us
+     - Three recorded attempts did not reach 0.5 us. The design on main settles with 1.30 us at
+       tt, 1.09 us at ss_cold and 1.37 us at ff_hot (CI run of 2026-12-25, commit 8cd2e1a), and
+       the best attempt with 0.78 us to 1.10 us. The 10 us ramp's start-up error has three
+       attempts of its own (``Start-up, attempt 1`` to ``3``). Doubling the amplifier's tail reached 0.51 us
        at ss_cold, but with 37 degrees of phase margin and an overdriven operating point at tt.
        The loop bench prints the settling constant, one over 2 pi times the unity-gain
        frequency.
@@ -310,9 +331,10 @@ Review of the revised low-supply plan and of the benches
        ramp and runs slowly only in windows around them, with steps of up to 0.25 us, which took its
        63 runs from 5,585 s to 1,699 CPU seconds (design notes). Planted circuit faults aim at rows
        of one run at tt.
-     - CI's wall and CPU time and each bench's CPU time in the README: 26.8 minutes and 136 CPU
-       minutes (CI run of 2026-12-25, commit 2178fd3). ``cpu_time`` stays in ``signoff/pending``,
-       because the longest transient runs take 6 to 9 CPU minutes.
+     - CI's wall and CPU time and each bench's CPU time in the README: 32.3 minutes and 170 CPU
+       minutes (CI run of 2026-12-25, commit 8cd2e1a), at the budget with nothing to spare.
+       ``cpu_time`` stays in ``signoff/pending``, because the longest transient runs take 6 to
+       9 CPU minutes.
    * - 28
      - A fresh draw of 20 samples gave a falling-threshold sigma of 20 mV, so the threshold's
        sigma lies near 16 mV rather than CI's 12 mV.
@@ -366,3 +388,50 @@ Review of the revised low-supply plan and of the benches
        1.0159 V at tt against the dc bench's 1.0158 V, within the 2 mV asked, and its 600 runs
        took 3,727 CPU seconds (commit 0b6052d).
      - The agreement and the 200-sample runs' CPU time in the README.
+
+Review of the revised ready and start-up
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 23
+     - With trips of 50 mV and 30 mV on vref less node a, ready at ss_cold would sit within 2.5
+       sigma of the regulated margin, so some samples would never raise ready.
+     - Serious
+     - After the resizing the regulated margin is only 43 mV to 46 mV at ss_cold (155 mV at
+       ff_hot), so the trips were set from it: a weak-inversion offset of n Ut ln(12/5), which grows
+       with temperature, less 0.034 of node a's VBE from a lower tap, which shrinks with it. Ready
+       rises with vref near 6 mV above node a at ss_cold and near 11 mV at ff_hot (dc bench). Ready
+       reads vref's tap through the same time constant as the tap's filter.
+     - Rows ``ready_margin``, ``low_rail_hold`` and ``ready_headroom_3sigma``, 20 samples at every
+       corner (CI run of 2026-12-25, commit 8cd2e1a).
+   * - 24
+     - Ready can't see an overdriven reference (node b above 1 V, gate line low, vref high).
+     - Serious
+     - The state is shown not to hold: the overdrive bench starts the reference with its loads
+       from it and the loop brings vref back. Node b is not clamped, and no second sensor was
+       added, because the state does not last.
+     - Row ``overdrive_recovery`` (5 mV, 20 us after the start, every corner; 2.94 mV, 0.66 mV and under 0.01 mV at tt, ss_cold and ff_hot; CI run of 2026-12-25, commit 8cd2e1a); the run
+       fails outright if node b is more than 5 mV from node a at 40 us.
+   * - 27
+     - Ready's fall reached RST_N without the glitch filter.
+     - Serious
+     - Ready's falling edge now passes a delay of its own: the delay capacitor empties through
+       about 3 MOhm, about 0.27 us by hand, so a glitch of the ready comparator shorter than a dip
+       leaves ready high. The output's default pull-down still holds RST_N at a low rail.
+     - Rows ``dip_immunity`` and ``dips_final_assert`` at every corner (CI run of 2026-12-25, commit 8cd2e1a); the extracted core
+       comes with the drawn core.
+   * - 32
+     - Ready's rising rail can't show a sample whose regulated margin is close to its rising trip.
+     - Serious
+     - A row of the project's own holds vref less node a at the corner's rail, less the same
+       where ready rises on the dc bench, to 10 mV or more at mean less 3 sigma.
+     - Row ``ready_headroom_3sigma`` at every corner, 20 samples (mean less 3 sigma 62.3 mV, 23.3 mV and 131.0 mV at tt, ss_cold and ff_hot; CI run of 2026-12-25, commit 8cd2e1a), with a known-answer
+       test of the figure and a test that a sweep without node a fails.
