@@ -287,14 +287,24 @@ def low_rail_figures(down, up, fall, rise):
     return {"low_rail_rst_v": peak, "low_rail_releases": releases}
 
 
+def at_ready_crossing(half, direction, values, level):
+    """values, one per point of half, where ready crosses half the rail in direction nearest level (a rail)."""
+    table = dict(half, values=values)
+    found = list(zip(sweep_values(table, "ready", direction, "rail"), sweep_values(table, "ready", direction, "values")))
+    if not found:
+        raise NoCrossing(f"ready never crosses half the rail ({direction}) in the sweep")
+    return min(found, key=lambda pair: abs(pair[0] - level))[1]
+
+
+def difference(half, first, second):
+    return [one - other for one, other in zip(column(half, first), column(half, second))]
+
+
 def ready_margins(down, up, levels):
     """vref minus the tap where ready falls and where it rises."""
     margins = {}
     for half, direction, key in ((down, "fall", "ready_fall_v"), (up, "rise", "ready_rise_v")):
-        half = dict(half)
-        half["margin"] = [vref - tap for vref, tap in zip(column(half, "vref"), column(half, "tap"))]
-        found = zip(sweep_values(half, "ready", direction, "rail"), sweep_values(half, "ready", direction, "margin"))
-        _, margin = min(found, key=lambda pair: abs(pair[0] - levels[key]))
+        margin = at_ready_crossing(half, direction, difference(half, "vref", "tap"), levels[key])
         margins[key.replace("_v", "_margin_mv")] = margin * 1e3
     margins["ready_margin_mv"] = min(margins.values())
     return margins
@@ -304,15 +314,9 @@ def ready_headroom(down, up, rise_level):
     """vref less node a at the corner's rail, less the same difference where ready rises.
 
     The down half starts at the corner's rail, after the hold in which vref settles and ready rises."""
-    differences = {}
-    for half in (down, up):
-        half["vref_over_a"] = [vref - a for vref, a in zip(column(half, "vref"), column(half, "a"))]
-    found = list(zip(sweep_values(up, "ready", "rise", "rail"), sweep_values(up, "ready", "rise", "vref_over_a")))
-    if not found:
-        raise NoCrossing("ready never rises on the way up")
-    _, at_rise = min(found, key=lambda pair: abs(pair[0] - rise_level))
-    differences["ready_headroom_mv"] = (column(down, "vref_over_a")[0] - at_rise) * 1e3
-    return differences
+    at_top = difference(down, "vref", "a")[0]
+    at_rise = at_ready_crossing(up, "rise", difference(up, "vref", "a"), rise_level)
+    return {"ready_headroom_mv": (at_top - at_rise) * 1e3}
 
 
 def figures_dc(folder):
@@ -322,7 +326,7 @@ def figures_dc(folder):
     levels["hyst_mv"] = (levels["vth_rise_v"] - levels["vth_fall_v"]) * 1e3
     levels.update(low_rail_figures(down, up, levels["vth_fall_v"], levels["vth_rise_v"]))
     levels.update(ready_margins(down, up, levels))
-    levels.update(ready_headroom(dict(down), dict(up), levels["ready_rise_v"]))
+    levels.update(ready_headroom(down, up, levels["ready_rise_v"]))
     return levels
 
 
