@@ -314,6 +314,13 @@ Ready after a short interruption, without the replica
    fallback), so its well is on the rail, where node a forward-biases it only while the rail is
    down, as it does the mirror's drains.
 
+Repeated instance names
+   Twice a new device took a name that the reference already used (XMI1 for ready's second stage,
+   beside the comparator's bias copy, and XMR1 to XMR3 for the interruption's discharge, beside the
+   vref branch's mirror units). ngspice stopped with an error on the first and kept one of the two
+   devices on the second, so a run on an ideal rail showed no change. The new devices are XMO1,
+   XMO2 and XMZ1 to XMZ3; a listing of the subcircuit's instance names shows no repeat.
+
 Start-up on the 10 us ramp (open)
    With the kick bounded and released at about 70 % of the current, vref at the end of the 10 us
    ramp was 41.2 mV, 107.7 mV and 25.2 mV off its settled value at tt, ss_cold and ff_hot (CI run of
