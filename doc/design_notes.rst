@@ -317,9 +317,10 @@ Ready after a short interruption, without the replica
 Repeated instance names
    Twice a new device took a name that the reference already used (XMI1 for ready's second stage,
    beside the comparator's bias copy, and XMR1 to XMR3 for the interruption's discharge, beside the
-   vref branch's mirror units). ngspice stopped with an error on the first and kept one of the two
-   devices on the second, so a run on an ideal rail showed no change. The new devices are XMO1,
-   XMO2 and XMZ1 to XMZ3; a listing of the subcircuit's instance names shows no repeat.
+   vref branch's mirror units). With the repeated XMI1 the dc bench ran and printed figures without
+   an error message, so those figures were discarded; with XMR1 to XMR3 ngspice stopped on an error,
+   and a scratch deck that read an old output file first showed no change. The new devices are
+   XMO1, XMO2 and XMZ1 to XMZ3; a listing of the subcircuits' instance names shows no repeat.
 
 Start-up on the 10 us ramp (open)
    With the kick bounded and released at about 70 % of the current, vref at the end of the 10 us
