@@ -22,12 +22,15 @@ signoff:
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && exit $$status; exit 1
 
 # 200 mismatch samples of the falling threshold at each corner, on the threshold bench, outside CI
+# Every corner runs even after a missed row, and the target fails at the end
 mismatch:
 	rm -rf build/mismatch
+	status=0; \
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim benches/mismatch.toml threshold --corner $$corner --samples 200 --out build/mismatch/$$corner || exit 1; \
-	done
-	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_cold build/mismatch/ff_hot
+	  signoff sim benches/mismatch.toml threshold --corner $$corner --samples 200 --out build/mismatch/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/mismatch.py build/mismatch/tt build/mismatch/ss_cold build/mismatch/ff_hot || status=1; \
+	exit $$status
 
 # Each device group's share of the threshold's sigma, 40 samples at tt, outside CI
 share:
