@@ -60,20 +60,22 @@ XMN2 nbias nbias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u
 XCA a vss cap_cmim w=26u l=26u
 
 * bipolar branches
-XQA a a vss vss bod_npn4
+* Eight single units against 32 instances of Nx=8, a ratio of 32: the kit draws one emitter area an
+* instance whatever its Nx, so branch A's eight draws set most of the pair's mismatch
+XQA a a vss vss bod_npn8
 * R2A and R2B are tapped at four fifths for the amplifier; R2A also at 0.766 for the ready comparator
-XR2A a at vss rhigh w=0.5u l=307u
-XR2A2 at at2 vss rhigh w=0.5u l=52u
-XR2A3 at2 vss vss rhigh w=0.5u l=1174u
+XR2A a at vss rhigh w=0.5u l=322u
+XR2A2 at at2 vss rhigh w=0.5u l=55u
+XR2A3 at2 vss vss rhigh w=0.5u l=1233u
 XR1 b c vss rhigh w=0.5u l=292u
-XQB c c vss vss bod_npn128
-XR2B b bt vss rhigh w=0.5u l=307u
-XR2B2 bt vss vss rhigh w=0.5u l=1226u
+XQB c c vss vss bod_npn32x8
+XR2B b bt vss rhigh w=0.5u l=322u
+XR2B2 bt vss vss rhigh w=0.5u l=1287u
 
 * output
 * Tapped at four fifths for the ready comparator, as the amplifier's taps on R2A and R2B; R3 stays twice as wide as R1 and R2, because its mismatch reaches vref in full
-XR3A vref vt vss rhigh w=1u l=428u
-XR3B vt vss vss rhigh w=1u l=1712u
+XR3A vref vt vss rhigh w=1u l=447u
+XR3B vt vss vss rhigh w=1u l=1789u
 XCW2 vref vss cparasitic c=20f
 XCW3 ibias vss cparasitic c=20f
 * 0.22 pF against R3B's 2.3 MOhm filters the tap with the divider's 0.5 us, so ready sees the bank's bounce as the comparator does
@@ -81,13 +83,15 @@ XCT vt vss cap_cmim w=12u l=12u
 XCW5 vt vss cparasitic c=10f
 
 * start the core
-* start rises while vref is low, with no bias, and falls once two copies of branch A's bipolar unit on node a
+* start rises while vref is low, with no bias, and falls once four copies of branch A's bipolar unit on node a
 * outrun its pull-up, near 70 % of the core current; it has no latch
 * long, so that near 3 nA at the settled vref leaves start low at every corner
 XMPS start vref vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* two units, each a copy of one of branch A's four; they saturate once start is low (design notes)
+* four units, each a copy of one of branch A's eight; they saturate once start is low (design notes)
 XQS1 sc a vss vss npn13G2 Nx=1 selft=0
 XQS2 sc a vss vss npn13G2 Nx=1 selft=0
+XQS3 sc a vss vss npn13G2 Nx=1 selft=0
+XQS4 sc a vss vss npn13G2 Nx=1 selft=0
 * cascode gated by vref, so start stays up until vref has risen, whatever node a does
 XMNS start vref sc vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCW17 sc vss cparasitic c=5f
@@ -117,6 +121,10 @@ XCW16 kickon vss cparasitic c=5f
 * Charge node a's capacitor while kicking, so that node a doesn't lag node b and the amplifier helps the kick
 * instead of fighting it; a long follower, so its current is small and falls as node a rises
 XMSA vdd kickon a vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Charge node c too, because branch B's current alone charges the 32 instances' 0.9 pF slower than node a
+* rises, and a lagging node b makes the amplifier pull the gate line down at the release; weak, so that
+* node b does not run ahead of node a instead
+XMSC vdd kickon c vss sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ready comparator
 * Compares the filtered tap of vref at four fifths with node a's tap at 0.766, so that its pair keeps headroom
