@@ -90,56 +90,87 @@ Where the threshold's sigma comes from
       :header-rows: 1
 
       * - Group
-        - First cut (mV)
-        - Design on main (mV)
+        - First cut, f932545 (mV)
+        - Resized, 03538c1 (mV)
+        - Taps at four fifths, 65644a3 (mV)
+        - Eight against 32 instances, 44611ff (mV)
       * - All devices
         - 15.97
         - 9.73
+        - 13.29
+        - 11.77
       * - Amplifier pair
         - 12.91
         - 5.40
+        - 6.73
+        - 6.96
       * - Mirror
         - 9.64
         - 4.77
+        - 4.76
+        - 4.82
       * - Bipolar arrays
         - 6.48
         - 8.13
+        - 8.17
+        - 7.32
       * - Amplifier loads
         - 6.38
         - 3.80
+        - 4.43
+        - 4.60
       * - Reference resistors
         - 3.12
         - 2.61
+        - 5.41
+        - 5.33
       * - Comparator
         - 2.15
         - 2.14
+        - 2.14
+        - 2.15
       * - Divider
         - 1.62
         - 1.61
+        - 1.61
+        - 1.62
       * - Amplifier tail and bias
         - 0.67
         - 0.32
+        - 0.34
+        - 0.35
       * - Rest
         - 0.14
         - 0.16
+        - 0.13
+        - 0.13
       * - Root sum of squares
         - 18.97
         - 12.11
+        - 13.82
+        - 13.50
 
-   The first cut's column is from ``make share`` at commit f932545 and the second at commit
-   03538c1, both 2026-12-25. The second column's 9.73 mV for all devices was a low draw: 100
-   samples with seed 1 gave 12.48 mV, close to the sum of the shares.
+   The first two columns are from ``make share`` on 2026-12-25 and the last two from the same
+   script on 2026-12-26. The second column's 9.73 mV for all devices was a low draw: 100 samples
+   with seed 1 gave 12.48 mV, close to the sum of the shares. Once the amplifier read taps at four
+   fifths of nodes a and b, the reference resistors' share doubled, because the ratio of each tap
+   is drawn with the resistors (the kit's 5 % um on rhigh's sheet resistance gives about 0.42 % for
+   the top segment of W 0.5 um against 0.21 % below it), and an error in either ratio acts as an
+   offset at the amplifier's input. Widening the top segments to W 0.75 um or 1 um would cut that
+   by a quarter to a third, but cost 6 to 8 degrees of phase margin at ss_cold and worsened the start-up on the 10 us ramp at tt (61 mV and 76 mV, ``bg_startup``,
+   decks outside signoff on the netlist of commit 44611ff, 2026-12-26), so it was not taken.
 
 Threshold sigma above 8 mV (open)
    The first cut's threshold had a sigma near 16 mV, mostly from the amplifier's offset, which the
    core multiplied by R3/R1 onto vref, and from the mirror running near weak inversion. A larger
-   bipolar ratio (4 against 128 units) raises ΔVBE to 89.6 mV and lowers that gain, and branches A
-   and R take six units of W 1 um, L 40 um. That took sigma to 12.5 mV (100 samples at tt, and
-   ``make mismatch`` on commit 0b6052d gives 11.2 mV to 11.9 mV over 200 samples a corner), but the
-   four units of branch A now give about 8 mV alone, because the kit draws 10 % of emitter area a unit. Twice
-   the units gave 10.9 mV at half as much again CPU time a run, and three times the current with
-   larger amplifier devices gave 9.7 mV with a loop four times too slow. Each attempt has its own
-   page (``Threshold sigma, attempt 1`` to ``3``), and the aim stays listed in ``signoff/pending``.
+   bipolar ratio raises ΔVBE to 89.6 mV and lowers that gain, and branches A and R take six units
+   of W 1 um, L 40 um. That took sigma to 12.5 mV (100 samples at tt), but the four units of branch
+   A then gave about 8 mV alone, because the kit draws 10 % of emitter area an instance, and the
+   amplifier's taps at four fifths later raised sigma to 13.9 mV to 14.7 mV (``make mismatch`` on
+   commit 65644a3). Branch A is now eight single units against 32 instances of Nx=8 in branch B,
+   which gives 13.5 mV to 13.7 mV (``Threshold spread, attempt 2``). Each earlier attempt at 8 mV
+   has its own page (``Threshold sigma, attempt 1`` to ``3``), and the aim stays listed in
+   ``signoff/pending``.
 
 Ready held high after a short interruption
    With the resized reference a first run of the whole sign-off (2026-12-25, commit 71293ff) missed
@@ -337,6 +368,21 @@ Start-up on the 10 us ramp (open)
    and settles with a constant near 1.1 us, so 5 mV at 10 us needs the core within about 50 mV of
    its settled vref by then. A lower clamp left ss_cold far short, and more kick current overshot
    further at tt and ss_cold, so the row waits on a faster loop (``Loop slower than 0.5 us``).
+
+Node c's capacitance held node b back during the kick
+   Branch A as eight single npn13G2 units against 32 instances of Nx=8 (``Threshold spread,
+   attempt 1``, commit 17a7c79) cut the threshold's sigma, but the bg_startup bench's 10 us ramp
+   ended 155 mV off the settled vref at tt, against 49 mV before. The 32 instances put about 0.9 pF
+   on node c, against 0.55 pF for 128 single units, and during the kick only branch B's current
+   charges it, so node b fell behind node a. At the release the amplifier then pulled the gate line
+   down instead of up, and vref overshot to 0.86 V. Adding 0.4 pF to node c of commit 65644a3 gave
+   176 mV (deck outside signoff). A follower from kickon to node c, like node a's, now charges it
+   during the kick. Its strength decides which way the release misses. At W 0.15 um, L 6 um left
+   vref 105 mV and 120 mV low at the end of the 10 us ramp at tt. Over the three corners the worst
+   of the bench's 10 us figures was 90 mV with L 64 um (low at ss_cold), 51 mV with L 100 um and
+   82 mV with L 150 um (high at tt), so L 100 um is kept (``bg_startup``, decks outside signoff on
+   the netlist of commit 44611ff, 2026-12-26). With twelve units against 48 instances of Nx=8 no
+   length brought the worst figure below 60 mV.
 
 Comparator
 ----------

@@ -62,7 +62,8 @@ First review of the plan
        threshold sigma at the rail.
      - Serious
      - Two arrays of separate instances typed out by ``ip/gen_npn_arrays.py``, first 16 units
-       against 128 and now 4 against 128 (case 10).
+       against 128, then 4 against 128 (case 10), and now eight single units against 32 instances
+       of Nx=8 (case 41).
      - Rows ``vth_fall``, ``vth_fall_3sigma`` and ``hysteresis`` with 20 samples at every corner.
    * - 6
      - The reference's loop settled slower than the tap, so vref was still low when the
@@ -179,9 +180,9 @@ Review of the first cut
      - Serious
      - The kick is bounded: start sits at a VBE, so the kick's current hardly moves with the rail,
        and it returns through a short replica of a mirror unit that stops the gate line near the
-       mirror's nominal source-gate voltage; it is released once two copies of branch A's bipolar
-       unit outrun start's pull-up, near 70 % of the core current, with no latch. A follower charges
-       node a's capacitor meanwhile, so the amplifier helps the kick. The overdrive bench starts the
+       mirror's nominal source-gate voltage; it is released once four copies of branch A's bipolar
+       unit outrun start's pull-up, near 70 % of the core current, with no latch. Followers charge
+       node a's capacitor and node c's array meanwhile, so the amplifier helps the kick. The overdrive bench starts the
        reference with its loads from the overdriven state (gate line at ground, node b at the rail)
        and reads vref 20 us later against its settled value; the state does not hold at any corner.
      - Row ``overdrive_recovery`` at every corner (2.94 mV, 0.66 mV and under 0.01 mV at tt, ss_cold and ff_hot; CI run of 2026-12-25, commit 8cd2e1a). Row ``ref_startup``:
@@ -435,3 +436,27 @@ Review of the revised ready and start-up
        where ready rises on the dc bench, to 10 mV or more at mean less 3 sigma.
      - Row ``ready_headroom_3sigma`` at every corner, 20 samples (mean less 3 sigma 62.3 mV, 23.3 mV and 131.0 mV at tt, ss_cold and ff_hot; CI run of 2026-12-25, commit 8cd2e1a), with a known-answer
        test of the figure and a test that a sweep without node a fails.
+
+Review of the landed design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - Over 200 samples, mean less 3 sigma fell to 0.9744 V at ff_hot.
+     - Serious
+     - Branch A is eight units against 32 instances of Nx=8, and node c is charged during the kick.
+     - Row ``threshold_3sigma`` of ``make mismatch``, met at commit 44611ff.
+   * - 51
+     - A 10 us rise that stops between the thresholds released RST_N at tt and ss_cold, and a fast
+       return after an interruption lifted RST_N above 0.1 V.
+     - Moderate
+     - The README narrows both claims.
+     - Decks outside signoff on commit 44611ff.

@@ -2,9 +2,12 @@
 
 This IP watches the always-on 1.2 V core rail of a wearable biosignal chip on IHP SG13G2 and drives the
 chip's active-low reset, RST_N. It runs from the rail that it watches. RST_N is held low from a 0.4 V rail
-at power-up until the rail passes the rising threshold, and it is asserted again when the rail falls below
-the falling threshold of 1.02 V. Short droop caused by the digital logic beside it (50 ns dips every
-500 ns) must not trip it, while a real brown-out asserts reset within 5 us.
+at power-up until the rail passes the rising threshold on a rise that goes on to the regulated rail, and it
+is asserted again when the rail falls below the falling threshold of 1.02 V. Short droop caused by the
+digital logic beside it (50 ns dips every 500 ns) must not trip it, while a real brown-out asserts reset
+within 5 us. If the rail rises in about 10 us and then stops between the two thresholds, RST_N is released
+at tt and ss_cold, because the reference is still starting at the end of such a rise. At ss_cold it is
+also released for a few microseconds if the rail stops just below the falling threshold.
 
 The monitor is designed on transistors (schematic level). Every block exists on the kit's devices, and
 every row of the specification has its bench and a figure at every corner. The reference's devices are
@@ -37,8 +40,11 @@ datasheet are still open. The open items are listed in `signoff/pending`.
 | bod_filter | `ip/bod_filter.spice` | vdd vss good ready out | NAND and inverter, 400 kOhm rppd into 2 pF cap_cmim, Schmitt trigger, output held low while ready is low |
 | bod_output | `ip/bod_output.spice` | vdd vss in rst_n | Skewed inverter and stacked pull-down that is on unless in is clearly high |
 
-The npn13G2 pair of the reference is two arrays of separate instances, 4 units against 128, typed out by
-`ip/gen_npn_arrays.py` into `ip/bod_npn_arrays.spice`.
+The npn13G2 pair of the reference is eight single units against 32 instances of Nx=8, typed out by
+`ip/gen_npn_arrays.py` into `ip/bod_npn_arrays.spice`. The kit draws one emitter area for each instance
+whatever its Nx, so the eight draws of branch A set most of the pair's mismatch. Note that the model
+can't show the systematic ratio error from the different emitter periphery of single and multi-emitter
+units, which may reach a few millivolts at the rail.
 
 ## Results
 
@@ -70,7 +76,7 @@ in `signoff/pending`.
 | Reference error at the end of a 10 us and a 100 us ramp (10 us missed, listed) | at most 5 mV | 41.2 mV, 3.0 mV | 107.7 mV, 3.5 mV | 25.2 mV, 2.0 mV |
 | The same on the bg_startup bench with the amplifier's offset forced to -2.9 mV and +2.9 mV, own row (10 us missed, listed) | at most 5 mV | 10 us: 49.0 mV, 32.6 mV; 100 us: 3.0 mV, 3.0 mV | 10 us: 43.7 mV, 19.4 mV; 100 us: 2.8 mV, 3.9 mV | 10 us: 28.2 mV, 23.6 mV; 100 us: 1.9 mV, 2.1 mV |
 | vref 20 us after a start from the overdriven state, own row | at most 5 mV | 2.94 mV | 0.66 mV | under 0.01 mV |
-| Reset held after a 1 us interruption, own row | at most 0.1 V | 0.9 mV (1.2 mV after 10 us) | 0.6 mV | 2.0 mV |
+| Reset held after a 1 us interruption with a 10 us return, own row | at most 0.1 V | 0.9 mV (1.2 mV after 10 us) | 0.6 mV | 2.0 mV |
 | Rail at which ready falls, own row | at most 0.80 V | 0.714 V | 0.753 V | 0.652 V |
 | Highest RST_N below the thresholds on the dc ramp, own row (20 samples) | at most 0.1 V | 6.7 mV | 1.7 mV | 7.9 mV |
 | vref above the tap at ready's levels, own row (20 samples) | at least 30 mV | 110.8 mV | 128.2 mV | 76.2 mV |
@@ -92,37 +98,37 @@ ramp reads it up to 0.1 V high. Those passes took the dc bench from 1,579 CPU se
 
 ![dc bench at the three corners](doc/dc_sweep.png)
 
+The interruption row drops the rail to 0 V in 0.1 us, holds it there for 1 us and brings it back in
+10 us. A faster return can lift RST_N well above 0.1 V before the rail reaches the rising threshold,
+because RST_N keeps part of its charge while the rail is off. With a 0.1 us return this happened at tt
+and ss_cold, and with a 1 us return it happened at ss_cold, where RST_N went above half the rail.
+
 ## Threshold spread
 
 The falling threshold's spread over mismatch is measured outside CI by `make mismatch`, which runs 200
 samples at each corner on the threshold bench (`benches/threshold.sp`). That bench powers the whole
 monitor up, then lowers the rail once through the specification's window at the dc bench's 0.2 mV/us and
-reads the threshold at the comparator's output. Without mismatch it gives 1.0159 V at tt against the dc
-bench's 1.0158 V (`signoff sim`, 2026-12-25). The run below used the commands of `make mismatch` at
-commit 0b6052d on 2026-12-25 and took 3,727 CPU seconds for its 600 runs (about 6 s a run, against
-about 25 s for a dc run).
+reads the threshold at the comparator's output. Without mismatch it gives 1.0181 V at tt against the dc
+bench's 1.0179 V (`signoff sim`, 2026-12-26, commit 44611ff). `make mismatch` holds mean less and plus
+3 sigma inside the specification's 0.975 V to 1.065 V at each corner, as the row `threshold_3sigma` of
+`benches/mismatch.toml`, and fails when the row is missed. The run below is `make mismatch` at commit
+44611ff on 2026-12-26, which took 4,221 CPU seconds for its 600 runs (about 7 s a run).
 
 | Corner | Samples | Mean | Sigma | Mean less 3 sigma | Mean plus 3 sigma | Lowest | Highest |
 |---|---|---|---|---|---|---|---|
-| tt | 200 | 1.0152 V | 11.37 mV | 0.9811 V | 1.0493 V | 0.9750 V | 1.0441 V |
-| ss_cold | 200 | 1.0205 V | 11.18 mV | 0.9870 V | 1.0541 V | 0.9807 V | 1.0490 V |
-| ff_hot | 200 | 1.0135 V | 11.94 mV | 0.9777 V | 1.0493 V | 0.9727 V | 1.0447 V |
+| tt | 200 | 1.0175 V | 13.50 mV | 0.9770 V | 1.0580 V | 0.9850 V | 1.0486 V |
+| ss_cold | 200 | 1.0224 V | 13.52 mV | 0.9818 V | 1.0629 V | 0.9912 V | 1.0526 V |
+| ff_hot | 200 | 1.0192 V | 13.71 mV | 0.9781 V | 1.0603 V | 0.9846 V | 1.0528 V |
 
-Mean plus and minus 3 sigma lies inside the specification's 0.975 V to 1.065 V at every corner, but
-sample 121 falls to 0.9727 V at ff_hot, below the window, and to 0.9750 V at tt, on its edge. The
-sigma is above the 8 mV aimed at, which would keep the systematic spread plus 4 sigma inside the
-window. Three recorded attempts gave 9.7 mV at best (with three times the current and a loop four times
-too slow), and the design on main keeps the fastest loop and the supply current. The attempts are
-written up in `doc/attempts/`, and the aim is listed in `signoff/pending`. `make share` measures each
-device group's share of the sigma (the table is in the design notes). The bipolar arrays give about
-8 mV, the amplifier pair 5.4 mV and the mirror 4.8 mV.
-
-The table above is from the reference before its amplifier moved onto taps at four fifths of nodes a
-and b, which multiplies the amplifier's offset by 1.25 at vref (design notes). On that design the
-threshold bench gives a sigma of 13.1 mV over 100 samples at tt with seed 1, from 0.9765 V to
-1.0449 V (`signoff sim` with `benches/mismatch.toml`, 2026-12-25, commit 0d6e145); `make mismatch`
-was not run again. The CI run's 20 samples a corner keep mean plus and minus 3 sigma inside the
-window at every corner (table above).
+The row is met at every corner, with 2.0 mV to spare at tt (low side), 2.1 mV at ss_cold (high side)
+and 3.1 mV at ff_hot (low side), and every sample lies inside the window. Over 200 samples each 3 sigma
+bound has a standard error of about 2.2 mV, so a draw with other seeds can land on either side of the
+window's edge. The sigma is above the 8 mV aimed at, which would keep the systematic spread plus
+4 sigma inside the window; that aim is listed in `signoff/pending`, and its attempts and those at this
+row are written up in `doc/attempts/`. `make share` measures each device group's share of the sigma
+(the table is in the design notes). The bipolar arrays give about 7.3 mV, the amplifier pair 7.0 mV,
+the reference resistors 5.3 mV, the mirror 4.8 mV and the amplifier loads 4.6 mV. The CI run's 20
+samples a corner hold the same statistic as the row `vth_fall_3sigma`.
 
 ## Test environment
 
