@@ -63,5 +63,7 @@ after the release (ff_hot's ``ref_startup`` from 25.2 mV to 30.1 mV, ss_cold's `
 at +2.9 mV from 19.4 mV to 50.2 mV). The follower's gate adds capacitance to node c, which costs
 4.5 degrees of phase margin at ss_cold against attempt 1. ``make mismatch`` took 4,221 CPU seconds
 against 6,799 on commit 65644a3, because the threshold bench carries 45 bipolar instances in place of
-135; CI's CPU time is in the README. The same ``signoff sim`` run met every other row of the dc,
+135. ``make test`` in CI took 11,526 CPU seconds at commit 89109e5 against 10,192 at commit 8cd2e1a the
+day before, but commit 65644a3, with the previous arrays, took 13,695 s on a clean clone right after
+it on the same machine, so ``cpu_time`` falls by about 16 % with this change (README, Simulation time). The same ``signoff sim`` run met every other row of the dc,
 por, bg_dc and overdrive benches at the three corners, the dc bench with 20 samples a corner.

@@ -49,52 +49,52 @@ units, which may reach a few millivolts at the rail.
 ## Results
 
 Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
-run of `.ci/run` on a clean clone (2026-12-25, commit 8cd2e1a, `signoff run signoff/bod.toml`, 8 cores),
+run of `.ci/run` on a clean clone (2026-12-26, commit 89109e5, `signoff run signoff/bod.toml`, 8 cores),
 read from the run's `spec/values.csv` and its bench logs. The specification's rows are in
 `signoff/bod.limits.toml`, and the project's own rows are in `signoff/bod.toml`. A missed row is listed
 in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Falling threshold (20 samples) | 0.975 V to 1.065 V | 1.003 V to 1.044 V | 1.008 V to 1.050 V | 1.000 V to 1.043 V |
-| Falling threshold, mean less and plus 3 sigma of the 20 samples, own row | 0.975 V to 1.065 V | 0.986 V to 1.054 V | 0.992 V to 1.060 V | 0.986 V to 1.056 V |
-| Hysteresis (20 samples) | 20 mV to 60 mV | 29.5 mV to 44.4 mV | 26.9 mV to 41.9 mV | 32.1 mV to 46.0 mV |
-| Rising threshold, own row (20 samples at tt) | at most 1.12 V | 1.083 V at most | 1.087 V at most (bench logs) | 1.084 V at most (bench logs) |
+| Falling threshold (20 samples) | 0.975 V to 1.065 V | 0.996 V to 1.042 V | 1.003 V to 1.049 V | 0.995 V to 1.040 V |
+| Falling threshold, mean less and plus 3 sigma of the 20 samples, own row | 0.975 V to 1.065 V | 0.986 V to 1.055 V | 0.990 V to 1.060 V | 0.990 V to 1.057 V |
+| Hysteresis (20 samples) | 20 mV to 60 mV | 33.6 mV to 42.7 mV | 31.1 mV to 40.2 mV | 35.9 mV to 44.2 mV |
+| Rising threshold, own row (20 samples at tt) | at most 1.12 V | 1.081 V at most | 1.085 V at most (bench logs) | 1.081 V at most (bench logs) |
 | Trips under 100 dips to 0.90 V | 0 | 0 | 0 | 0 |
 | Assertions after the dips, own row | exactly 1 | 1 | 1 | 1 |
-| Reset assertion after the falling crossing | at most 5 us | 2.37 us | 2.89 us | 1.79 us |
-| Reset below 0.1 V from a 0.4 V rail, 10 us and 100 us ramps | at most 0.1 V | 1.1 mV, 1.2 mV | 0.6 mV, 0.6 mV | 2.0 mV, 2.0 mV |
+| Reset assertion after the falling crossing | at most 5 us | 2.38 us | 2.91 us | 1.80 us |
+| Reset below 0.1 V from a 0.4 V rail, 10 us and 100 us ramps | at most 0.1 V | 1.1 mV, 1.2 mV | 0.6 mV, 0.7 mV | 2.0 mV, 2.0 mV |
 | The same at tt with the amplifier's offset forced to -2.9 mV and +2.9 mV, 10 us ramp, own row | at most 0.1 V | 1.1 mV, 1.1 mV | | |
-| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 5.77 us, 2.70 us | 9.99 us, 3.07 us | 3.57 us, 2.04 us |
-| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.23 mV | 0.30 mV | 0.20 mV |
+| Release after the rising crossing, 10 us and 100 us ramps | 0 us to 20 us | 6.06 us, 2.74 us | 10.87 us, 3.26 us | 3.70 us, 2.07 us |
+| Falling threshold shift by 10 MHz ripple | below 15 mV | 0.23 mV | 0.39 mV | 0.06 mV |
 | Ripple at the monitor's pin, own row | at least 90 mV | 112 mV | 112 mV | 114 mV |
-| Trip level with the bank against without, own row | within 15 mV | 0.02 mV | 0.04 mV | 0.01 mV |
-| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.76 uA at 27 C, 1.91 uA at 70 C (stretch: below 2 uA) | | |
+| Trip level with the bank against without, own row | within 15 mV | 0.03 mV | 0.03 mV | 0.02 mV |
+| Monitor supply current at 1.2 V | below 3 uA at 27 C | 1.70 uA at 27 C, 1.84 uA at 70 C (stretch: below 2 uA) | | |
 | Whole sequence (function, ok) | 1 | 1 | 1 | 1 |
-| Reference loop phase margin | at least 45 deg | 63.5 deg | 51.0 deg | 70.7 deg |
-| Reference loop settling constant, own row (missed, listed) | at most 0.5 us | 1.30 us | 1.09 us | 1.37 us |
-| Reference error at the end of a 10 us and a 100 us ramp (10 us missed, listed) | at most 5 mV | 41.2 mV, 3.0 mV | 107.7 mV, 3.5 mV | 25.2 mV, 2.0 mV |
-| The same on the bg_startup bench with the amplifier's offset forced to -2.9 mV and +2.9 mV, own row (10 us missed, listed) | at most 5 mV | 10 us: 49.0 mV, 32.6 mV; 100 us: 3.0 mV, 3.0 mV | 10 us: 43.7 mV, 19.4 mV; 100 us: 2.8 mV, 3.9 mV | 10 us: 28.2 mV, 23.6 mV; 100 us: 1.9 mV, 2.1 mV |
-| vref 20 us after a start from the overdriven state, own row | at most 5 mV | 2.94 mV | 0.66 mV | under 0.01 mV |
-| Reset held after a 1 us interruption with a 10 us return, own row | at most 0.1 V | 0.9 mV (1.2 mV after 10 us) | 0.6 mV | 2.0 mV |
-| Rail at which ready falls, own row | at most 0.80 V | 0.714 V | 0.753 V | 0.652 V |
-| Highest RST_N below the thresholds on the dc ramp, own row (20 samples) | at most 0.1 V | 6.7 mV | 1.7 mV | 7.9 mV |
-| vref above the tap at ready's levels, own row (20 samples) | at least 30 mV | 110.8 mV | 128.2 mV | 76.2 mV |
-| vref less node a at the corner's rail less the same where ready rises, mean less 3 sigma of 20 samples, own row | at least 10 mV | 62.3 mV | 23.3 mV | 131.0 mV |
-| Ready's delay, own row | at least 3 us | 4.6 us | 13.7 us | 4.4 us |
-| Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 0.38 mV | 0 mV |
-| Mirror source-gate voltage at a 0.85 V rail, own row | at most 0.6 V | 0.505 V | 0.538 V | 0.480 V |
+| Reference loop phase margin | at least 45 deg | 59.1 deg | 49.4 deg | 70.4 deg |
+| Reference loop settling constant, own row (missed, listed) | at most 0.5 us | 1.21 us | 1.08 us | 1.43 us |
+| Reference error at the end of a 10 us and a 100 us ramp (10 us missed, listed) | at most 5 mV | 42.9 mV, 3.1 mV | 19.5 mV, 3.8 mV | 30.1 mV, 2.1 mV |
+| The same on the bg_startup bench with the amplifier's offset forced to -2.9 mV and +2.9 mV, own row (10 us missed, listed) | at most 5 mV | 10 us: 50.9 mV, 35.5 mV; 100 us: 3.1 mV, 3.2 mV | 10 us: 25.7 mV, 50.2 mV; 100 us: 3.6 mV, 4.2 mV | 10 us: 31.9 mV, 26.6 mV; 100 us: 2.0 mV, 2.2 mV |
+| vref 20 us after a start from the overdriven state, own row | at most 5 mV | 3.32 mV | 1.94 mV | under 0.01 mV |
+| Reset held after a 1 us interruption with a 10 us return, own row | at most 0.1 V | 1.1 mV (1.2 mV after 10 us) | 0.6 mV | 2.0 mV |
+| Rail at which ready falls, own row | at most 0.80 V | 0.688 V | 0.726 V | 0.623 V |
+| Highest RST_N below the thresholds on the dc ramp, own row (20 samples) | at most 0.1 V | under 0.01 mV | under 0.01 mV | 6.3 mV |
+| vref above the tap at ready's levels, own row (20 samples) | at least 30 mV | 110.1 mV | 130.7 mV | 75.1 mV |
+| vref less node a at the corner's rail less the same where ready rises, mean less 3 sigma of 20 samples, own row | at least 10 mV | 77.9 mV | 36.3 mV | 152.4 mV |
+| Ready's delay, own row | at least 3 us | 4.9 us | 7.6 us | 4.7 us |
+| Rise of vref as the rail falls, own row | at most 1 mV | 0 mV | 0.27 mV | 0 mV |
+| Mirror source-gate voltage at a 0.85 V rail, own row | at most 0.6 V | 0.501 V | 0.535 V | 0.475 V |
 
-The falling threshold at tt is 1.0177 V with 36.9 mV of hysteresis without mismatch, read on the dc
+The falling threshold at tt is 1.0180 V with 36.8 mV of hysteresis without mismatch, read on the dc
 bench's slow window (about 1.5 mV below the DC level, see the test environment). The rising threshold's
 row takes its 20 samples at tt alone, so its ss_cold and ff_hot figures above are read from the same
 run's dc bench logs (20 samples at each corner) and gate nothing there. The dc bench's ramp at the three
 corners is plotted below, from the same run (the slow windows of each run's second ramp), with node a,
 against which ready compares vref.
-7 of its 63 runs stopped on a time step and finished on their second attempt, and in all 21 runs at
+3 of its 63 runs stopped on a time step and finished on their second attempt, and in all 21 runs at
 ss_cold the fast ramp read ready's rise outside its slow window, which was widened and run again: after the bounded kick
-ready rises later on a ramp that is still climbing (ready's delay is 13.7 us at ss_cold), so the fast
-ramp reads it up to 0.1 V high. Those passes took the dc bench from 1,579 CPU seconds to 2,660.
+ready rises later on a ramp that is still climbing (ready's delay is 7.6 us at ss_cold), so the fast
+ramp reads it up to 0.1 V high. The dc bench took 2,755 CPU seconds in this run.
 
 ![dc bench at the three corners](doc/dc_sweep.png)
 
@@ -146,8 +146,8 @@ of cap_cmim each. Each edge rings the package against the decoupling for about 4
 gives the same bounce as at 50 MHz, while the simulation time scales with the number of edges (see the
 design notes). RST_N drives an sg13g2_buf_1 and 200 fF of wire. Every transient bench prints the bank's
 peak current and the bounce at the monitor's pin, and a row holds the bounce to at least 50 mV peak to
-peak. In the CI run the bank's peak current was 21 mA to 27 mA at tt, 17 mA to 22 mA at ss_cold and
-26 mA to 41 mA at ff_hot, and the bounce at the monitor's pin was 94 mV to 116 mV at tt, 72 mV to 96 mV
+peak. In the CI run of commit 89109e5 the bank's peak current was 21 mA to 27 mA at tt, 17 mA to 23 mA
+at ss_cold and 26 mA to 41 mA at ff_hot, and the bounce at the monitor's pin was 94 mV to 116 mV at tt, 72 mV to 96 mV
 at ss_cold and 115 mV to 160 mV at ff_hot.
 
 Every transient bench starts from a 0 V rail and powers up, because the operating point of the whole
@@ -177,41 +177,42 @@ prints its `attempts` and the CPU seconds of all of them (`cpu_s`).
 
 ## Simulation time
 
-The last `.ci/run` on a clean clone of a green design (2026-12-25, commit 8cd2e1a, 8 cores, an empty
-HOME) took 1,940 s of wall time (32.3 minutes) and 10,213 s of user CPU time (170 minutes) with 34 s of
-system time, measured with `/usr/bin/time` around `.ci/run`; `make test` alone took 10,192 s. That is
-at the 170 CPU minutes budgeted for the benches, with nothing to spare, and above the 30 minutes aimed
-at on 8 cores. A second run on a clean clone of commit 17aa050, whose circuits, benches and rows are
-those of 8cd2e1a, printed the same figures and took 1,969 s of wall time and 10,281 s of user CPU time
-(`make test` 10,260 s, 171 minutes), a minute over the budget; the shortfall is listed in
-`signoff/pending` (`cpu_time`). The table below sums the CPU seconds that each bench prints (`cpu_s`, all attempts of
-ngspice included) in that CI run, while eight ran at once.
+The last `.ci/run` on a clean clone (2026-12-26, commit 89109e5, 8 cores, an empty HOME) took 2,038 s
+of wall time (34 minutes) and 11,562 s of user CPU time (193 minutes) with 43 s of system time,
+measured with `/usr/bin/time` around `.ci/run`; `make test` alone took 11,526 s (192 minutes). That is
+over the 170 CPU minutes budgeted for the benches and over the 30 minutes aimed at on 8 cores, and it
+is listed in `signoff/pending` (`cpu_time`). The CPU time of the same run differs from day to day on
+this machine: commit 65644a3, whose `.ci/run` took 10,213 s of user CPU on 2026-12-25, took 13,720 s
+(2,552 s of wall time, `make test` 13,695 s) on a clean clone right after the run above, so the
+current design needs about 16 % less CPU time than that one under the same conditions. Its reference
+carries 45 npn13G2 instances in place of 135. The table below sums the CPU seconds that each bench
+prints (`cpu_s`, all attempts of ngspice included) in both runs, while eight ran at once.
 
-| Bench | Runs | CPU in all | Longest run | Runs that needed a second attempt |
-|---|---|---|---|---|
-| dc | 63 | 2,660 s | 94 s (ss_cold sample 7) | 7 |
-| dips | 3 | 1,163 s | 408 s (ff_hot) | 0 |
-| brownout | 3 | 230 s | 82 s (ff_hot) | 0 |
-| por | 8 | 2,278 s | 546 s (ff_hot, 100 us ramp) | 0 |
-| ripple | 3 | 1,077 s | 382 s (ff_hot) | 0 |
-| idd | 4 | 224 s | 62 s (ff_hot) | 0 |
-| function | 4 | 1,915 s | 517 s (ff_hot) | 1 |
-| bg_dc | 3 | 12 s | 4 s | 0 |
-| bg_startup | 12 | 143 s | 21 s (ff_hot, 100 us ramp) | 0 |
-| overdrive | 3 | 21 s | 7 s | 0 |
-| Sum of the benches | 106 | 9,723 s | | 8 |
-| planted fault (function at tt) | 1 | 439 s of wall time | | |
+| Bench | Runs | CPU in all, 89109e5 | Longest run, 89109e5 | Runs that needed a second attempt | CPU in all, 65644a3 the same day |
+|---|---|---|---|---|---|
+| dc | 63 | 2,755 s | 85 s (ss_cold sample 14) | 3 | 3,608 s |
+| dips | 3 | 1,496 s | 511 s (tt) | 0 | 1,629 s |
+| brownout | 3 | 260 s | 96 s (tt) | 0 | 376 s |
+| por | 8 | 2,892 s | 672 s (ff_hot, 100 us ramp) | 1 | 3,154 s |
+| ripple | 3 | 1,374 s | 486 s (tt) | 0 | 1,421 s |
+| idd | 4 | 244 s | 69 s (tt) | 1 | 324 s |
+| function | 4 | 1,916 s | 517 s (ff_hot) | 0 | 2,347 s |
+| bg_dc | 3 | 12 s | 5 s | 0 | 15 s |
+| bg_startup | 12 | 122 s | 18 s (ss_cold, 100 us ramp) | 0 | 163 s |
+| overdrive | 3 | 18 s | 7 s | 0 | 22 s |
+| Sum of the benches | 106 | 11,090 s | | 5 | 13,059 s |
+| planted fault (function at tt) | 1 | 417 s of wall time | | | 589 s of wall time |
 
-Against the run before this redesign (commit 0b6052d, 7,749 s), the new rows cost about 800 s (the
-bg_startup and overdrive benches and the por bench's two runs with the offset forced), and the dc
-bench about 1,080 s more, because at ss_cold its fast ramp now reads ready's rise outside its slow
-window in every run, so the window is widened and run again (see the results above). The loop bench
-is a plain AC deck and takes a few seconds. A deck whose threshold search stops short ends there, so
-the runner's next attempt starts at once. Each transient run with the bank is still over the 5 CPU
-minutes aimed at (por, function, dips and ripple at ff_hot), which is listed in `signoff/pending`. A
-4.17 MHz bank clock cut the function bench at tt by about 30 %, but was taken out again (see the design
-notes). ngspice's `xmu` of 0.4 cut a whole-monitor run by about 40 %, but it damps the package's ringing
-numerically (the bounce at the pin fell from 135 mV to 121 mV at ff_hot), so it is not used.
+Run alone, two at a time, the dips bench at tt took 326 CPU seconds on commit 89109e5 against 431 on
+commit 65644a3, and the idd bench 53 s and 49 s against 66 s and 69 s (`signoff sim`, 2026-12-26). The
+dc bench's slow window at ready's rise is widened and run again in every ss_cold run, because ready
+rises late on the fast ramp. The loop bench is a plain AC deck and takes a few seconds. A deck whose
+threshold search stops short ends there, so the runner's next attempt starts at once. Each transient
+run with the bank is still over the 5 CPU minutes aimed at (por, function, dips and ripple), which is
+listed in `signoff/pending`. A 4.17 MHz bank clock cut the function bench at tt by about 30 %, but was
+taken out again (see the design notes). ngspice's `xmu` of 0.4 cut a whole-monitor run by about 40 %,
+but it damps the package's ringing numerically (the bounce at the pin fell from 135 mV to 121 mV at
+ff_hot), so it is not used.
 
 ## Commands
 
