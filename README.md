@@ -226,7 +226,7 @@ an externally managed system Python included. Outside CI, give `make` that inter
 |---|---|
 | `make demo` | Runs the function bench at tt through `signoff sim` and prints its figures (about 7 minutes) |
 | `make test` | Runs the unit tests and then `signoff run signoff/bod.toml` whole, as CI does |
-| `make mismatch` | Runs the threshold bench with 200 mismatch samples at each corner and prints the falling threshold's mean, sigma and range (outside CI) |
+| `make mismatch` | Runs the threshold bench with 200 mismatch samples at each corner, prints the falling threshold's mean, sigma and range, and fails if mean less or plus 3 sigma leaves the window at a corner (outside CI) |
 | `make share` | Measures each device group's share of the threshold's sigma with 40 samples at tt (outside CI) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst` (outside CI) |
 | `make supply` | Regenerates the supply path from snp2le |
@@ -248,4 +248,4 @@ corners and lies outside `signoff/`, because CI signs off every configuration in
 - `doc/design_review.rst`: the review of the plan and of the first cut, each case with its fix and the run that covers it.
 - `doc/design_notes.rst`: each design failure met so far, with its cause and fix.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges, written by `make crossings`.
-- `doc/attempts/`: the recorded attempts at aims not yet met (the threshold's 8 mV sigma, the loop's 0.5 us settling constant and the reference's start-up on the 10 us ramp), each with its commit, runs and figures.
+- `doc/attempts/`: the recorded attempts at the threshold's spread over 200 samples and at aims not yet met (the threshold's 8 mV sigma, the loop's 0.5 us settling constant and the reference's start-up on the 10 us ramp), each with its commit, runs and figures.
