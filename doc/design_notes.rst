@@ -157,8 +157,9 @@ Where the threshold's sigma comes from
    is drawn with the resistors (the kit's 5 % um on rhigh's sheet resistance gives about 0.42 % for
    the top segment of W 0.5 um against 0.21 % below it), and an error in either ratio acts as an
    offset at the amplifier's input. Widening the top segments to W 0.75 um or 1 um would cut that
-   by a quarter to a third, but cost 6 to 8 degrees of phase margin at ss_cold and worsened the start-up on the 10 us ramp at tt (61 mV and 76 mV, ``bg_startup``,
-   decks outside signoff on the netlist of commit 44611ff, 2026-12-26), so it was not taken.
+   by a quarter to a third, but cost 6 to 8 degrees of phase margin at ss_cold and worsened the
+   start-up on the 10 us ramp at tt (61 mV and 76 mV, ``bg_startup``, decks outside signoff on the
+   netlist of commit 44611ff, 2026-12-26), so it was not taken.
 
 Threshold sigma above 8 mV (open)
    The first cut's threshold had a sigma near 16 mV, mostly from the amplifier's offset, which the
