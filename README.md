@@ -50,7 +50,8 @@ units, which may reach a few millivolts at the rail.
 
 Every figure below is from the schematic (transistor level, no extracted layout) and comes from one
 run of `.ci/run` on a clean clone (2026-12-26, commit 89109e5, `signoff run signoff/bod.toml`, 8 cores),
-read from the run's `spec/values.csv` and its bench logs. The specification's rows are in
+read from the run's `spec/values.csv` and its bench logs. A later run at commit 95254b4, whose circuits,
+benches and rows are the same, printed the same values. The specification's rows are in
 `signoff/bod.limits.toml`, and the project's own rows are in `signoff/bod.toml`. A missed row is listed
 in `signoff/pending`.
 
@@ -179,12 +180,14 @@ prints its `attempts` and the CPU seconds of all of them (`cpu_s`).
 
 The last `.ci/run` on a clean clone (2026-12-26, commit 89109e5, 8 cores, an empty HOME) took 2,038 s
 of wall time (34 minutes) and 11,562 s of user CPU time (193 minutes) with 43 s of system time,
-measured with `/usr/bin/time` around `.ci/run`; `make test` alone took 11,526 s (192 minutes). That is
-over the 170 CPU minutes budgeted for the benches and over the 30 minutes aimed at on 8 cores, and it
-is listed in `signoff/pending` (`cpu_time`). The CPU time of the same run differs from day to day on
-this machine: commit 65644a3, whose `.ci/run` took 10,213 s of user CPU on 2026-12-25, took 13,720 s
-(2,552 s of wall time, `make test` 13,695 s) on a clean clone right after the run above, so the
-current design needs about 16 % less CPU time than that one under the same conditions. Its reference
+measured with `/usr/bin/time` around `.ci/run`; `make test` alone took 11,526 s (192 minutes). The
+last run, on a clean clone of commit 95254b4 with the same circuits, benches and rows (2026-12-26),
+took 1,947 s of wall time (32.4 minutes) and 10,148 s of user CPU, `make test` 10,116 s (169 minutes),
+within the 170 CPU minutes budgeted for the benches but over the 30 minutes aimed at on 8 cores. The
+CPU time of the same work therefore differs by about 14 % from run to run on this machine. Commit
+65644a3, whose `.ci/run` took 10,213 s of user CPU on 2026-12-25, took 13,720 s (2,552 s of wall
+time, `make test` 13,695 s) on a clean clone right after the run of 89109e5, so the current design
+needs about 16 % less CPU time than that one under the same conditions. Its reference
 carries 45 npn13G2 instances in place of 135. The table below sums the CPU seconds that each bench
 prints (`cpu_s`, all attempts of ngspice included) in both runs, while eight ran at once.
 
