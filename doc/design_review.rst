@@ -182,8 +182,9 @@ Review of the first cut
        and it returns through a short replica of a mirror unit that stops the gate line near the
        mirror's nominal source-gate voltage; it is released once four copies of branch A's bipolar
        unit outrun start's pull-up, near 70 % of the core current, with no latch. Followers charge
-       node a's capacitor and node c's array meanwhile, so the amplifier helps the kick. The overdrive bench starts the
-       reference with its loads from the overdriven state (gate line at ground, node b at the rail)
+       node a's capacitor and node c's array meanwhile, so the amplifier helps the kick. The
+       overdrive bench starts the reference with its loads from the overdriven state (gate line at
+       ground, node b at the rail)
        and reads vref 20 us later against its settled value; the state does not hold at any corner.
      - Row ``overdrive_recovery`` at every corner (2.94 mV, 0.66 mV and under 0.01 mV at tt, ss_cold and ff_hot; CI run of 2026-12-25, commit 8cd2e1a). Row ``ref_startup``:
        the 100 us ramp is met at every corner (3.0 mV, 3.5 mV and 2.0 mV), the 10 us ramp is not (41.2 mV, 107.7 mV and 25.2 mV, listed

@@ -66,5 +66,6 @@ against 6,799 on commit 65644a3, because the threshold bench carries 45 bipolar 
 135. ``make test`` in CI took 11,526 CPU seconds at commit 89109e5 against 10,192 at commit 8cd2e1a the
 day before, but commit 65644a3, with the previous arrays, took 13,695 s on a clean clone right after
 it on the same machine, so ``cpu_time`` falls by about 16 % with this change. A later run of the same
-circuits at commit 95254b4 took 10,116 s (README, Simulation time). The same ``signoff sim`` run met every other row of the dc,
-por, bg_dc and overdrive benches at the three corners, the dc bench with 20 samples a corner.
+circuits at commit 95254b4 took 10,116 s (README, Simulation time). The same ``signoff sim`` run met
+every other row of the dc, por, bg_dc and overdrive benches at the three corners, the dc bench with 20
+samples a corner.
